@@ -1,0 +1,721 @@
+"""SCL cell characteriser"""
+
+import argparse
+import ast
+import hashlib
+import itertools
+import json
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+KIT = "ihp-sg13g2"
+SLEWS_NS = (10.0, 30.0, 100.0, 300.0, 1000.0, 3000.0)
+LOADS_FF = (1.0, 3.0, 10.0, 30.0, 100.0, 200.0)
+THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
+
+# Each output may move by this share of its swing over the last quarter of its settling window.
+SETTLED_SHARE = 0.002
+
+# The settling window is this many estimated time constants (swing times load over tail current).
+SETTLE_TAUS = 12.0
+OWN_LOAD_FF = 5.0
+
+POWER = re.compile(r"(?i)VDD|VCC|VPWR")
+GROUND = re.compile(r"(?i)VSS|VEE|GND|VGND")
+
+# Legal input states and output functions of each logic cell
+LOGIC = {
+    "scl_buf_1": {
+        "states": ({"A": 0, "A_N": 1}, {"A": 1, "A_N": 0}),
+        "functions": {"Y": "A", "Y_N": "!A"},
+    },
+}
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+class MeasurementError(CharacterisationError):
+    pass
+
+
+# Measurements on sampled waveforms
+
+def _checked(time, values):
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasurementError(f"a waveform needs two or more samples of equal length, got {time.shape} and {values.shape}")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise MeasurementError("a waveform holds a value that is not a finite number")
+    if (np.diff(time) <= 0).any():
+        raise MeasurementError("the time axis of a waveform does not increase")
+    return time, values
+
+
+def crossing(time, volts, level, rising, start=None):
+    """Time of the first crossing of level in one direction, at or after start"""
+    time, volts = _checked(time, volts)
+    first = 0 if start is None else max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    before, after = volts[first:-1], volts[first + 1:]
+    if rising:
+        found = np.flatnonzero((before < level) & (after >= level))
+    else:
+        found = np.flatnonzero((before > level) & (after <= level))
+    if not len(found):
+        raise MeasurementError(f"the waveform never {'rises' if rising else 'falls'} through {level:.6g} V")
+    at = first + int(found[0])
+    share = (level - volts[at]) / (volts[at + 1] - volts[at])
+    return float(time[at] + share * (time[at + 1] - time[at]))
+
+
+def delay(time, trigger, trigger_level, trigger_rising, target, target_level, target_rising, start=None):
+    """Time from the trigger's crossing to the target's crossing"""
+    begin = crossing(time, trigger, trigger_level, trigger_rising, start)
+    return crossing(time, target, target_level, target_rising, start) - begin
+
+
+def transition(time, volts, low, high, rising, lower, upper, start=None):
+    """Time between the lower and upper thresholds of a swing from low to high"""
+    if not high > low:
+        raise MeasurementError(f"a swing from {low:.6g} V to {high:.6g} V has no height")
+    if not 0 <= lower < upper <= 1:
+        raise MeasurementError(f"slew thresholds {lower} and {upper} are not two rising shares of the swing")
+    marks = [crossing(time, volts, low + share * (high - low), rising, start) for share in (lower, upper)]
+    return marks[1] - marks[0] if rising else marks[0] - marks[1]
+
+
+def swing(time, volts, since):
+    """(start value, end value), once the end has stood still since the given time"""
+    time, volts = _checked(time, volts)
+    if not time[0] <= since < time[-1]:
+        raise MeasurementError(f"the settling check at {since:.6g} s lies outside the run")
+    first, last = float(volts[0]), float(volts[-1])
+    height = abs(last - first)
+    if height == 0:
+        raise MeasurementError("the waveform does not move")
+    drift = float(np.abs(volts[time >= since] - last).max())
+    if drift > SETTLED_SHARE * height:
+        raise MeasurementError(f"the waveform still moves by {drift:.3g} V at the end, more than "
+                               f"{SETTLED_SHARE:.1%} of its swing of {height:.3g} V; lengthen the run")
+    return first, last
+
+
+def integral(time, values, begin, end):
+    """Trapezoidal integral of a sampled waveform from begin to end"""
+    time, values = _checked(time, values)
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasurementError(f"the interval {begin:.6g} s to {end:.6g} s lies outside the run")
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    samples = np.interp(points, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)))
+
+
+def mean_current(time, amperes, begin, end):
+    """Average current from begin to end"""
+    return integral(time, amperes, begin, end) / (end - begin)
+
+
+def charge(time, amperes, standing):
+    """Charge delivered over a whole run beyond a standing current"""
+    time, amperes = _checked(time, amperes)
+    return integral(time, amperes - standing, time[0], time[-1])
+
+
+def greatest(values):
+    """The value of largest magnitude"""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasurementError(f"no finite values to choose from: {values}")
+    return max(values, key=abs)
+
+
+# Arithmetic and logic in the configuration
+
+def arithmetic(text, names):
+    """Value of arithmetic on numbers and named values"""
+    try:
+        tree = ast.parse(str(text).strip(), mode="eval")
+    except SyntaxError as error:
+        raise CharacterisationError(f"{text!r} is no arithmetic: {error.msg}") from None
+    known = {key.lower(): float(value) for key, value in names.items()}
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in known:
+                raise CharacterisationError(f"{text!r} names {node.id}, which is not one of {', '.join(sorted(known))}")
+            return known[node.id.lower()]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
+        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+            left, right = value(node.left), value(node.right)
+            if isinstance(node.op, ast.Div) and right == 0:
+                raise CharacterisationError(f"{text!r} divides by zero")
+            return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right,
+                    ast.Div: left / right if right else 0.0}[type(node.op)]
+        raise CharacterisationError(f"{text!r} holds something other than numbers, names and + - * /")
+
+    return value(tree.body)
+
+
+def logic_value(function, levels):
+    """0 or 1 for a Liberty function (! & | ^ and parentheses) at the given pin levels"""
+    text = str(function).replace("!", "~")
+    try:
+        tree = ast.parse(text.strip(), mode="eval")
+    except SyntaxError:
+        raise CharacterisationError(f"{function!r} is no Liberty function") from None
+
+    def value(node):
+        if isinstance(node, ast.Name):
+            if node.id not in levels:
+                raise CharacterisationError(f"{function!r} names {node.id}, which has no level")
+            return int(levels[node.id]) & 1
+        if isinstance(node, ast.Constant) and node.value in (0, 1) and not isinstance(node.value, bool):
+            return int(node.value)
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.Invert):
+            return 1 - value(node.operand)
+        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.BitAnd, ast.BitOr, ast.BitXor)):
+            left, right = value(node.left), value(node.right)
+            return {ast.BitAnd: left & right, ast.BitOr: left | right, ast.BitXor: left ^ right}[type(node.op)]
+        raise CharacterisationError(f"{function!r} holds something other than pins, ! & | ^ and parentheses")
+
+    return value(tree.body)
+
+
+def state_name(state):
+    """A Liberty when condition for a full input state"""
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+# Configuration
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+    def names(self):
+        return {"vdd": self.vdd} | self.params
+
+    def record(self):
+        return {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp, "params": self.params}
+
+
+@dataclass
+class Cell:
+    name: str
+    netlist: Path
+    ports: list
+    fixture: str = ""
+    bias: dict = field(default_factory=dict)
+    legal: str = ""
+    levels: dict = field(default_factory=dict)
+    logic: dict = None
+
+    def supplies(self, corner):
+        """{port: volts} of the ports that the bench holds at a fixed voltage"""
+        found = {}
+        for port in self.ports:
+            if port in self.bias:
+                if str(self.bias[port]).lower() != "open":
+                    found[port] = arithmetic(self.bias[port], corner.names())
+            elif POWER.fullmatch(port):
+                found[port] = corner.vdd
+            elif GROUND.fullmatch(port):
+                found[port] = 0.0
+        return found
+
+    def inputs(self):
+        return list(self.logic["states"][0]) if self.logic else []
+
+    def outputs(self):
+        return list(self.logic["functions"]) if self.logic else []
+
+    def functions(self):
+        return list(self.logic["functions"].items()) if self.logic else []
+
+    def level_pair(self, pin, corner):
+        pair = self.levels.get(pin)
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise CharacterisationError(f"{self.name}: levels.{pin} must be [low, high]")
+        low, high = (arithmetic(level, corner.names()) for level in pair)
+        if not high > low:
+            raise CharacterisationError(f"{self.name}: levels.{pin} is {low:.6g} V to {high:.6g} V, with high not above low")
+        return low, high
+
+
+def _merge(into, more, where):
+    for key, value in more.items():
+        if key not in into:
+            into[key] = value
+        elif isinstance(into[key], list) and isinstance(value, list):
+            into[key] = into[key] + value
+        elif isinstance(into[key], dict) and isinstance(value, dict):
+            _merge(into[key], value, where)
+        else:
+            raise CharacterisationError(f"{where} sets {key} a second time")
+
+
+def read_config(path, root=None):
+    """The configuration with its included files added, as signoff reads it"""
+    root = Path.cwd() if root is None else Path(root)
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"no configuration at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterisationError(f"{path} is no TOML: {error}") from None
+    included = data.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        _merge(data, read_config(root / name, root), name)
+    return data
+
+
+def corners(config):
+    found = []
+    for entry in config.get("corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise CharacterisationError(f"a [[corner]] lacks {', '.join(missing)}")
+        if entry["process"] not in ("tt", "ss", "ff", "sf", "fs"):
+            raise CharacterisationError(f"corner {entry['name']}: process {entry['process']!r} is not tt, ss, ff, sf or fs")
+        params = {key: float(value) for key, value in entry.get("params", {}).items()}
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), params,
+                            entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")))
+    if not found:
+        raise CharacterisationError("the configuration has no [[corner]]")
+    return found
+
+
+def subckt_ports(path, name):
+    """The ports of a subcircuit, in order"""
+    if not Path(path).is_file():
+        raise CharacterisationError(f"no netlist at {path}")
+    text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+    match = re.search(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text)
+    if not match:
+        raise CharacterisationError(f"{path} has no .subckt {name}")
+    return [word for word in match[1].split() if "=" not in word]
+
+
+def cells(config, netlist_dir):
+    """[Cell] for every cell of the library, each with its own netlist"""
+    library = config.get("library", {})
+    entries = {entry.get("name"): entry for entry in config.get("cell", [])}
+    names = library.get("cells") or list(entries)
+    if not names:
+        raise CharacterisationError("the configuration lists no cells")
+    found = []
+    for name in names:
+        entry = entries.get(name, {})
+
+        def setting(key, default):
+            value = entry.get(key, library.get(key, default))
+            return default if value == "" else value
+
+        netlist = Path(netlist_dir, f"{name}.spice")
+        ports = subckt_ports(netlist, name)
+        if "ports" in entry and entry["ports"].split() != ports:
+            raise CharacterisationError(f"{netlist} has ports {' '.join(ports)}, and the configuration says {entry['ports']}")
+        cell = Cell(name, netlist, ports, setting("fixture", ""), dict(setting("bias", {})), setting("legal", ""),
+                    dict(setting("levels", {})), LOGIC.get(name))
+        _validate(cell)
+        found.append(cell)
+    return found
+
+
+def _validate(cell):
+    signals = [port for port in cell.ports if port not in cell.bias and not POWER.fullmatch(port) and not GROUND.fullmatch(port)]
+    if not cell.logic:
+        if signals:
+            raise CharacterisationError(f"{cell.name} has signal ports {' '.join(signals)} and no logic known to scl.characterize")
+        return
+    pins = cell.inputs() + cell.outputs()
+    if sorted(pins) != sorted(signals):
+        raise CharacterisationError(f"{cell.name}: the netlist's signal ports are {' '.join(signals)}, and its logic has {' '.join(pins)}")
+    if not cell.fixture.strip():
+        raise CharacterisationError(f"{cell.name} has no fixture in the configuration")
+    if not cell.legal:
+        raise CharacterisationError(f"{cell.name} has no legal in the configuration")
+    missing = [pin for pin in pins if pin not in cell.levels]
+    if missing:
+        raise CharacterisationError(f"{cell.name} has no levels for {' '.join(missing)}")
+    for state in cell.logic["states"]:
+        if logic_value(cell.legal, state) != 1:
+            raise CharacterisationError(f"{cell.name}: the state {state_name(state)} is not legal by {cell.legal!r}")
+
+
+# Decks and runs
+
+def model_lines(corner, pdk_root):
+    folder = Path(pdk_root, KIT, "libs.tech/ngspice/models")
+    sections = [("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", f"res_{corner.res}"),
+                ("CAP", f"cap_{corner.cap}"), ("HBT", f"hbt_{corner.hbt}"),
+                ("DIO", f"dio_{corner.process if corner.process in ('ss', 'ff') else 'tt'}")]
+    lines = []
+    for name, section in sections:
+        path = folder / f"corner{name}.lib"
+        if not path.is_file():
+            raise CharacterisationError(f"the kit has no model library {path}")
+        lines.append(f".lib {path} {section}")
+    return lines + [f".include {folder / 'sg13g2_bondpad.lib'}"]
+
+
+def node(port):
+    return re.sub(r"\W", "_", port.lower())
+
+
+@dataclass
+class Run:
+    cell: Cell
+    corner: Corner
+    slew: float
+    load: float
+    folder: Path
+    pdk_root: str
+
+    def ramp(self):
+        return self.slew / (THRESHOLDS["slew_upper"] - THRESHOLDS["slew_lower"])
+
+    def window(self):
+        """(time at which the input ramps start, end of the run)"""
+        low, high = self.cell.level_pair(self.cell.inputs()[0], self.corner)
+        if "iref" not in self.corner.params:
+            raise CharacterisationError(f"corner {self.corner.name} has no params.iref to size the run")
+        settle = SETTLE_TAUS * (high - low) * (self.load + OWN_LOAD_FF * 1e-15) / self.corner.params["iref"]
+        lead = 0.02 * (self.ramp() + settle)
+        return lead, lead + self.ramp() + settle
+
+    def sources(self, start, end):
+        """{pin: PWL text} for inputs moving from one state to the other"""
+        lead, stop = self.window()
+        found = {}
+        for pin in self.cell.inputs():
+            low, high = self.cell.level_pair(pin, self.corner)
+            first, last = (high if state[pin] else low for state in (start, end))
+            points = [(0, first), (lead, first), (lead + self.ramp(), last), (2 * stop, last)]
+            found[pin] = " ".join(f"{when:.9g} {volts:.9g}" for when, volts in points)
+        return found
+
+    def deck(self):
+        cell, corner = self.cell, self.corner
+        lead, stop = self.window()
+        low, high = self.cell.logic["states"]
+        supplies = cell.supplies(corner)
+        connected = [f"dut_{node(port)}" if port in supplies else node(port) for port in cell.ports]
+        lines = [f"* {cell.name} at {corner.name}, slew {self.slew * 1e9:g} ns, load {self.load * 1e15:g} fF",
+                 *model_lines(corner, self.pdk_root),
+                 ".option seed=1",
+                 f".temp {corner.temp:g}",
+                 f".param vdd={corner.vdd:.9g}",
+                 *(f".param {key}={value:.9g}" for key, value in corner.params.items()),
+                 f'.include "{cell.netlist.resolve()}"',
+                 f"xdut {' '.join(connected)} {cell.name}"]
+        for port, volts in supplies.items():
+            lines += [f"vbench_{node(port)} {node(port)} 0 {volts:.9g}", f"vsense_{node(port)} {node(port)} dut_{node(port)} 0"]
+        lines += [cell.fixture.strip()]
+        for pin, text in self.sources(low, high).items():
+            lines.append(f"v{node(pin)} {node(pin)} 0 pwl({text})")
+        for pin in cell.outputs():
+            lines.append(f"cload_{node(pin)} {node(pin)} 0 {self.load:.9g}")
+        probes = [f"v({node(pin)})" for pin in cell.inputs() + cell.outputs()]
+        probes += [f"i(v{node(pin)})" for pin in cell.inputs()]
+        probes += [f"i(vsense_{node(port)})" for port in supplies] + [f"i(vbench_{node(port)})" for port in supplies]
+        probes += [f"v({node(port)})" for port in cell.bias]
+        step = (stop - lead) / 1000
+        lines += [".option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18",
+                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                  f"tran {step / 10:.6g} {stop:.9g} 0 {step:.6g}", f"wrdata up.txt {' '.join(probes)}", "destroy all"]
+        for pin, text in self.sources(high, low).items():
+            lines.append(f"alter @v{node(pin)}[pwl] = [ {text} ]")
+        lines += [f"tran {step / 10:.6g} {stop:.9g} 0 {step:.6g}", f"wrdata down.txt {' '.join(probes)}",
+                  "quit", ".endc", ".end", ""]
+        return "\n".join(lines), probes
+
+
+def run_ngspice(folder, deck, outputs, pdk_root):
+    """Run one ngspice deck in its own folder, with one thread"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = Path(pdk_root, KIT, "libs.tech/ngspice/.spiceinit")
+    if not init.is_file():
+        raise CharacterisationError(f"the kit has no {init}")
+    shutil.copy(init, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    environment = os.environ | {"PDK": KIT, "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise CharacterisationError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharacterisationError(f"ngspice ran for more than 600 s in {folder}") from None
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
+    said = re.findall(r"(?im)^.*(?:\berror\b|aborted|timestep too small|singular matrix|no convergence).*$", log + done.stderr)
+    if done.returncode != 0 or said:
+        raise CharacterisationError(f"ngspice failed in {folder} (exit {done.returncode}): " + "; ".join(said[:3] or ["see run.log"]))
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise CharacterisationError(f"ngspice wrote no {name} in {folder}")
+
+
+def read_waves(path, probes):
+    """{probe: samples} with 'time', from a wrdata file with vector names"""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no waveform")
+    header = lines[0].split()
+    wanted = ["time"] + probes
+    if [name.lower() for name in header] != [name.lower() for name in wanted]:
+        raise MeasurementError(f"{path} has columns {' '.join(header)}, expected {' '.join(wanted)}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasurementError(f"{path} holds a value that is not a number: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(wanted):
+        raise MeasurementError(f"{path} has rows of unequal length")
+    if not np.isfinite(table).all():
+        raise MeasurementError(f"{path} holds a value that is not a finite number")
+    return {name: table[:, at] for at, name in enumerate(wanted)}
+
+
+def measure_edge(run, waves, start, end):
+    """Delays, transitions, energies and charges of one change from state start to state end"""
+    cell, corner = run.cell, run.corner
+    time = waves["time"]
+    lead, stop = run.window()
+    quiet = lead + run.ramp()
+    since = quiet + 0.75 * (stop - quiet)
+    result = {"arcs": {}, "levels": {}, "energy": {}, "charge": {}, "standing": {}}
+    crossings = {}
+    for pin in cell.inputs():
+        low, high = cell.level_pair(pin, corner)
+        rising = end[pin] > start[pin]
+        crossings[pin] = (crossing(time, waves[f"v({node(pin)})"], low + THRESHOLDS["input"] * (high - low), rising), rising)
+    switching = []
+    for pin, function in cell.functions():
+        before, after = logic_value(function, start), logic_value(function, end)
+        volts = waves[f"v({node(pin)})"]
+        first, last = swing(time, volts, since)
+        highest_zero, lowest_one = cell.level_pair(pin, corner)
+        for level, value in ((before, first), (after, last)):
+            if (level and value < lowest_one) or (not level and value > highest_zero):
+                raise MeasurementError(f"{cell.name} {pin} settles at {value:.4f} V where its function gives {level} "
+                                       f"(levels {highest_zero:.4f} V and {lowest_one:.4f} V), slew {run.slew:g} s, load {run.load:g} F")
+        result["levels"][pin] = {str(before): first, str(after): last}
+        if before == after:
+            continue
+        switching.append(pin)
+        rising = after > before
+        low, high = min(first, last), max(first, last)
+        middle = crossing(time, volts, low + THRESHOLDS["output"] * (high - low), rising, lead)
+        slew = transition(time, volts, low, high, rising, THRESHOLDS["slew_lower"], THRESHOLDS["slew_upper"], lead)
+        for related, (moment, related_rising) in crossings.items():
+            sense = "positive_unate" if related_rising == rising else "negative_unate"
+            result["arcs"][pin, related] = {"sense": sense, "edge": "rise" if rising else "fall",
+                                            "delay": middle - moment, "transition": slew}
+    if not switching:
+        raise MeasurementError(f"{cell.name}: no output switches from {state_name(start)} to {state_name(end)}")
+    tail = (stop - 0.25 * (stop - quiet), stop)
+    supplies = cell.supplies(corner)
+    drawn = 0.0
+    for port, volts in supplies.items():
+        amperes = waves[f"i(vsense_{node(port)})"]
+        standing = mean_current(time, amperes, *tail)
+        result["standing"][port] = {"cell": standing, "bench": -mean_current(time, waves[f"i(vbench_{node(port)})"], *tail)}
+        drawn += volts * charge(time, amperes, standing)
+    for pin in switching:
+        edge = result["arcs"][pin, cell.inputs()[0]]["edge"]
+        result["energy"][pin] = {"edge": edge, "value": drawn / len(switching) - run.load * corner.vdd ** 2 / 2}
+    for pin in cell.inputs():
+        amperes = waves[f"i(v{node(pin)})"]
+        result["charge"][pin] = charge(time, amperes, mean_current(time, amperes, *tail))
+    result["bias"] = {port: float(waves[f"v({node(port)})"][-1]) for port in cell.bias}
+    return result
+
+
+def simulate(run):
+    """Measurements of one run: both changes of state at one slew and load"""
+    deck, probes = run.deck()
+    run_ngspice(run.folder, deck, ["up.txt", "down.txt"], run.pdk_root)
+    low, high = run.cell.logic["states"]
+    return {"slew": run.slew, "load": run.load,
+            "up": measure_edge(run, read_waves(run.folder / "up.txt", probes), low, high),
+            "down": measure_edge(run, read_waves(run.folder / "down.txt", probes), high, low)}
+
+
+def _simulate_safely(run):
+    try:
+        return simulate(run), None
+    except CharacterisationError as error:
+        return None, f"{run.folder}: {error}"
+
+
+# Tables
+
+def tables(cell, corner, results, slews, loads):
+    """The characterisation record of one logic cell at one corner"""
+    grid = {(result["slew"], result["load"]): result for result in results}
+    missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in grid]
+    if missing:
+        raise CharacterisationError(f"{cell.name} at {corner.name}: no run for slew and load {missing[:3]}")
+    states = cell.logic["states"]
+    arcs = {}
+    for pin, related in [(pin, related) for pin in cell.outputs() for related in cell.inputs()]:
+        arc = {"pin": pin, "related_pin": related}
+        for slew_at, slew in enumerate(slews):
+            for load_at, load in enumerate(loads):
+                for change in ("up", "down"):
+                    found = grid[slew, load][change]["arcs"].get((pin, related))
+                    if not found:
+                        continue
+                    if arc.setdefault("timing_sense", found["sense"]) != found["sense"]:
+                        raise MeasurementError(f"{cell.name} {related} to {pin} is both positive and negative unate")
+                    for kind, value in (("cell", found["delay"]), ("transition", found["transition"])):
+                        key = f"cell_{found['edge']}" if kind == "cell" else f"{found['edge']}_transition"
+                        arc.setdefault(key, np.full((len(slews), len(loads)), np.nan))[slew_at, load_at] = value * 1e9
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if key not in arc or np.isnan(arc[key]).any():
+                raise MeasurementError(f"{cell.name} {related} to {pin} has no complete {key} table")
+            if key.endswith("transition") and (arc[key] <= 0).any():
+                raise MeasurementError(f"{cell.name} {related} to {pin} has a {key} of zero or less")
+            arc[key] = arc[key].round(6).tolist()
+        arcs[pin, related] = arc
+    energy = {}
+    for (slew_at, slew), (load_at, load), change in itertools.product(enumerate(slews), enumerate(loads), ("up", "down")):
+        for pin, found in grid[slew, load][change]["energy"].items():
+            table = energy.setdefault(pin, {}).setdefault(found["edge"], np.full((len(slews), len(loads)), np.nan))
+            table[slew_at, load_at] = found["value"] * 1e15
+    for pin in cell.outputs():
+        if set(energy.get(pin, {})) != {"rise", "fall"} or any(np.isnan(table).any() for table in energy[pin].values()):
+            raise MeasurementError(f"{cell.name} {pin} has no complete rise and fall energy tables")
+    energy = {pin: {edge: table.round(6).tolist() for edge, table in edges.items()} for pin, edges in energy.items()}
+    lightest = grid[slews[0], loads[0]]
+    capacitance = {}
+    for pin in cell.inputs():
+        low, high = cell.level_pair(pin, corner)
+        capacitance[pin] = abs(greatest([lightest[change]["charge"][pin] for change in ("up", "down")])) / (high - low) * 1e15
+    supplies = cell.supplies(corner)
+    leakage, bench = {}, {}
+    for state, change in ((states[1], "up"), (states[0], "down")):
+        standing = [grid[slew, load][change]["standing"] for slew in slews for load in loads]
+        leakage[state_name(state)] = float(np.mean([sum(volts * row[port]["cell"] for port, volts in supplies.items())
+                                                    for row in standing])) * 1e9
+        bench[state_name(state)] = float(np.mean([sum(volts * row[port]["bench"] for port, volts in supplies.items())
+                                                  for row in standing])) * 1e9
+    levels = {}
+    for pin in cell.outputs():
+        for change in ("up", "down"):
+            for level, volts in lightest[change]["levels"][pin].items():
+                levels.setdefault(pin, {})[level] = round(volts, 6)
+    return {"arcs": list(arcs.values()), "internal_energy_fj": energy, "capacitance_ff": capacitance,
+            "leakage_nw": leakage, "bench_power_nw": bench, "output_levels_v": levels,
+            "bias_v": {port: round(volts, 6) for port, volts in lightest["up"]["bias"].items()}}
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def record(cell, corner, config_path):
+    """The part of a record that every cell has"""
+    return {"generator": "scl.characterize", "cell": cell.name, "corner": corner.record(), "configuration": str(config_path),
+            "netlist": str(cell.netlist), "netlist_sha256": digest(cell.netlist), "ports": cell.ports,
+            "supplies": cell.supplies(corner), "bias": cell.bias}
+
+
+def logic_record(cell, corner):
+    return {"inputs": {pin: list(cell.level_pair(pin, corner)) for pin in cell.inputs()},
+            "outputs": dict(cell.logic["functions"]),
+            "output_levels": {pin: list(cell.level_pair(pin, corner)) for pin in cell.outputs()},
+            "legal": cell.legal, "states": [state_name(state) for state in cell.logic["states"]],
+            "thresholds": THRESHOLDS, "waveform": "straight ramp", "slew_derate": 1.0,
+            "slew_index_ns": list(SLEWS_NS), "load_index_ff": list(LOADS_FF)}
+
+
+def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS_NS, loads=LOADS_FF, log=print):
+    """Characterise every cell at every corner and write out/CORNER/CELL.json"""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root or not Path(pdk_root, KIT).is_dir():
+        raise CharacterisationError(f"PDK_ROOT ({pdk_root}) holds no {KIT}")
+    config = read_config(config_path)
+    every_corner, every_cell = corners(config), cells(config, netlist_dir)
+    out = Path(out)
+    runs = []
+    for corner in every_corner:
+        for cell in every_cell:
+            (out / corner.name / f"{cell.name}.json").unlink(missing_ok=True)
+            shutil.rmtree(out / corner.name / cell.name, ignore_errors=True)
+            if cell.logic:
+                cell.level_pair(cell.inputs()[0], corner)
+                runs += [Run(cell, corner, slew * 1e-9, load * 1e-15, out / corner.name / cell.name / f"s{i}_l{j}", pdk_root)
+                         for i, slew in enumerate(slews) for j, load in enumerate(loads)]
+    log(f"scl.characterize: {len(runs)} ngspice runs on {jobs} processes")
+    started, done, results = time.monotonic(), 0, []
+    with multiprocessing.get_context("fork").Pool(jobs) as pool:
+        for result, error in pool.imap(_simulate_safely, runs):
+            if error:
+                pool.terminate()
+                raise CharacterisationError(error)
+            done += 1
+            results.append(result)
+            if done % 12 == 0 or done == len(runs):
+                log(f"scl.characterize: {done} of {len(runs)} runs done after {time.monotonic() - started:.0f} s")
+    for corner in every_corner:
+        for cell in every_cell:
+            entry = record(cell, corner, config_path)
+            if cell.logic:
+                mine = [result for run, result in zip(runs, results) if run.cell is cell and run.corner is corner]
+                converted = [result | {"slew": round(result["slew"] * 1e9, 9), "load": round(result["load"] * 1e15, 9)} for result in mine]
+                entry |= logic_record(cell, corner) | tables(cell, corner, converted, list(slews), list(loads))
+                entry["slew_index_ns"], entry["load_index_ff"] = list(slews), list(loads)
+            path = out / corner.name / f"{cell.name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.with_suffix(".tmp").write_text(json.dumps(entry, indent=1) + "\n")
+            path.with_suffix(".tmp").replace(path)
+            log(f"scl.characterize: wrote {path}")
+    log(f"scl.characterize: {len(runs)} runs in {time.monotonic() - started:.0f} s")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m scl.characterize", description="Characterise the SCL cells with ngspice.")
+    parser.add_argument("--config", required=True, help="signoff configuration, for corners, fixture, levels and bias")
+    parser.add_argument("--netlist-dir", required=True, help="folder of CELL.spice netlists from signoff extract")
+    parser.add_argument("--out", required=True, help="folder for CORNER/CELL.json and the run folders")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="parallel ngspice runs (default: nproc)")
+    options = parser.parse_args(argv)
+    if options.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    try:
+        characterise(options.config, options.netlist_dir, options.out, options.jobs)
+    except CharacterisationError as error:
+        print(f"scl.characterize: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

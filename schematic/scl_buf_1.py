@@ -1,0 +1,33 @@
+# SCL buffer schematic
+
+import hdl21 as h
+from hdl21.prefix import µ
+from ihp_hdl21 import IhpMosParams
+from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
+
+
+# Pass sizes with a prefix. A bare number reaches the netlist unscaled, and
+# the kit's subcircuits read w and l in metres.
+@h.module
+class scl_buf_1:
+    A = h.Input()
+    A_N = h.Input()
+    Y = h.Output()
+    Y_N = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+    VBN = h.Input()
+    VBP = h.Input()
+
+    TAIL = h.Signal()
+
+    # Tail source
+    MT = LV_NMOS(IhpMosParams(w=1 * µ, l=2 * µ))(d=TAIL, g=VBN, s=VSS, b=VSS)
+
+    # Input pair
+    M1 = LV_NMOS(IhpMosParams(w=1 * µ, l=1 * µ))(d=Y_N, g=A, s=TAIL, b=VSS)
+    M2 = LV_NMOS(IhpMosParams(w=1 * µ, l=1 * µ))(d=Y, g=A_N, s=TAIL, b=VSS)
+
+    # Loads, each bulk tied to its own drain
+    ML1 = LV_PMOS(IhpMosParams(w=0.5 * µ, l=1 * µ))(d=Y, g=VBP, s=VDD, b=Y)
+    ML2 = LV_PMOS(IhpMosParams(w=0.5 * µ, l=1 * µ))(d=Y_N, g=VBP, s=VDD, b=Y_N)

@@ -1,0 +1,295 @@
+# Schematic CDL tests
+
+import importlib.util
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "cdl"
+WRITER = ROOT / "schematic" / "write_cdl.py"
+HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
+
+CELLS = ("scl_buf_1", "scl_tap")
+PORTS = {
+    "scl_buf_1": ["A", "A_N", "Y", "Y_N", "VDD", "VSS", "VBN", "VBP"],
+    "scl_tap": ["VDD", "VSS", "VBN", "VBP"],
+}
+
+# Devices as kind, nets (d g s b), W and L in um
+DEVICES = {
+    "scl_buf_1": {
+        "MT": ("sg13_lv_nmos", ("TAIL", "VBN", "VSS", "VSS"), 1.0, 2.0),
+        "M1": ("sg13_lv_nmos", ("Y_N", "A", "TAIL", "VSS"), 1.0, 1.0),
+        "M2": ("sg13_lv_nmos", ("Y", "A_N", "TAIL", "VSS"), 1.0, 1.0),
+        "ML1": ("sg13_lv_pmos", ("Y", "VBP", "VDD", "Y"), 0.5, 1.0),
+        "ML2": ("sg13_lv_pmos", ("Y_N", "VBP", "VDD", "Y_N"), 0.5, 1.0),
+    },
+    "scl_tap": {},
+}
+INNER_NETS = {"scl_buf_1": {"TAIL"}, "scl_tap": set()}
+SIZE_TOLERANCE_UM = 1e-6
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+
+
+def number(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    suffix = match.group(2)
+    return float(match.group(1)) * (SCALE[suffix.lower()] if suffix else 1.0)
+
+
+def mos(words, line_number):
+    if len(words) < 6 or any("=" in word for word in words[1:6]):
+        raise ValueError(f"line {line_number}: an M element needs four nets and a model")
+
+    values = {}
+    for word in words[6:]:
+        key, separator, value = word.partition("=")
+        if not separator or key.lower() in values:
+            raise ValueError(f"line {line_number}: bad parameter {word!r}")
+        values[key.lower()] = number(value)
+    if "w" not in values or "l" not in values:
+        raise ValueError(f"line {line_number}: {words[0]} has no w or l")
+    return words[5], tuple(words[1:5]), values
+
+
+# Accept subcircuits of M elements only, and refuse everything else
+def parse_cdl(text):
+    lines = []
+    for line_number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"line {line_number}: continuation without a line")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((line_number, line))
+
+    cells = {}
+    cell = None
+    for line_number, line in lines:
+        words = line.split()
+        keyword = words[0].upper()
+        if keyword == ".SUBCKT":
+            if cell is not None:
+                raise ValueError(f"line {line_number}: .SUBCKT inside {cell}")
+            if len(words) < 3 or words[1] in cells or len(set(words[2:])) < len(words[2:]):
+                raise ValueError(f"line {line_number}: bad subcircuit header")
+            cell = words[1]
+            cells[cell] = (words[2:], {})
+        elif keyword == ".ENDS":
+            if cell is None or words[1:] not in ([], [cell]):
+                raise ValueError(f"line {line_number}: .ENDS without its .SUBCKT")
+            cell = None
+        elif keyword.startswith("M") and cell is not None:
+            devices = cells[cell][1]
+            if words[0] in devices:
+                raise ValueError(f"line {line_number}: {words[0]} twice")
+            devices[words[0]] = mos(words, line_number)
+        else:
+            raise ValueError(f"line {line_number}: unexpected {words[0]!r}")
+
+    if cell is not None:
+        raise ValueError(f"{cell}: no .ENDS")
+    if not cells:
+        raise ValueError("no subcircuit")
+    return cells
+
+
+def read_cell(path, cell):
+    cells = parse_cdl(Path(path).read_text())
+    if cell not in cells:
+        raise ValueError(f"{path}: no subcircuit {cell}")
+    return cells[cell]
+
+
+def check_ports(cell, ports):
+    assert ports == PORTS[cell], f"{cell}: ports {ports}, expected {PORTS[cell]}"
+
+
+def check_devices(cell, devices):
+    expected = DEVICES[cell]
+    assert len(devices) == len(expected), f"{cell}: {len(devices)} devices, expected {len(expected)}"
+    assert sorted(devices) == sorted(expected), f"{cell}: devices {sorted(devices)}"
+
+    for name, (kind, nets, width, length) in expected.items():
+        found_kind, found_nets, values = devices[name]
+        assert found_kind == kind, f"{name}: {found_kind}, expected {kind}"
+        assert found_nets == nets, f"{name}: nets {found_nets}, expected {nets}"
+        assert abs(values["w"] * 1e6 - width) <= SIZE_TOLERANCE_UM, f"{name}: W {values['w']}"
+        assert abs(values["l"] * 1e6 - length) <= SIZE_TOLERANCE_UM, f"{name}: L {values['l']}"
+        assert values.get("m", 1.0) == 1.0, f"{name}: m {values['m']}"
+
+
+def check_load_bulks(devices):
+    loads = [name for name, (kind, _, _) in devices.items() if kind == "sg13_lv_pmos"]
+    assert loads, "no load device"
+    for name in loads:
+        drain, _, _, bulk = devices[name][1]
+        assert bulk == drain, f"{name}: bulk {bulk}, drain {drain}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_header_names_generator(cell):
+    head = (ROOT / "cdl" / f"{cell}.cdl").read_text().splitlines()[:4]
+    assert head[0].startswith("*")
+    assert any("Generated by schematic/write_cdl.py" in line for line in head)
+    assert any(f"schematic/{cell}.py" in line for line in head)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_port_order(cell):
+    ports, _ = read_cell(ROOT / "cdl" / f"{cell}.cdl", cell)
+    check_ports(cell, ports)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_devices_and_sizes(cell):
+    _, devices = read_cell(ROOT / "cdl" / f"{cell}.cdl", cell)
+    check_devices(cell, devices)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_inner_nets(cell):
+    ports, devices = read_cell(ROOT / "cdl" / f"{cell}.cdl", cell)
+    nets = {net for _, device_nets, _ in devices.values() for net in device_nets}
+    assert nets - set(ports) == INNER_NETS[cell]
+
+
+def test_load_bulk_equals_drain():
+    _, devices = read_cell(ROOT / "cdl" / "scl_buf_1.cdl", "scl_buf_1")
+    check_load_bulks(devices)
+
+
+# Read with KLayout's SPICE reader as well, which names a device without its M
+@pytest.mark.parametrize("cell", CELLS)
+def test_klayout_reads_same(cell):
+    netlist = db.Netlist()
+    netlist.read(str(ROOT / "cdl" / f"{cell}.cdl"), db.NetlistSpiceReader())
+    circuit = netlist.circuit_by_name(cell)
+    assert circuit is not None
+    assert [pin.name() for pin in circuit.each_pin()] == PORTS[cell]
+    assert not list(circuit.each_subcircuit())
+
+    devices = {device.name: device for device in circuit.each_device()}
+    assert sorted(devices) == sorted(name[1:] for name in DEVICES[cell])
+    for name, (kind, nets, width, length) in DEVICES[cell].items():
+        device = devices[name[1:]]
+        device_class = device.device_class()
+        assert device_class.name.lower() == kind
+        terminals = tuple(device.net_for_terminal(device_class.terminal_id(t)).name for t in "DGSB")
+        assert terminals == nets
+        assert device.parameter("W") == pytest.approx(width, abs=SIZE_TOLERANCE_UM)
+        assert device.parameter("L") == pytest.approx(length, abs=SIZE_TOLERANCE_UM)
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("scl_buf_1_unclosed.cdl", "no .ENDS"),
+        ("scl_buf_1_three_nets.cdl", "four nets and a model"),
+        ("scl_buf_1_bad_number.cdl", "not a number"),
+        ("scl_buf_1_subckt_call.cdl", "unexpected 'xMT'"),
+    ],
+)
+def test_garbled_cdl_refused(case, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        read_cell(CASES / case, "scl_buf_1")
+
+
+def test_empty_cdl_refused(tmp_path):
+    path = tmp_path / "empty.cdl"
+    path.write_text("* nothing\n")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        read_cell(path, "scl_buf_1")
+
+
+def test_missing_cdl_refused(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_cell(tmp_path / "scl_buf_1.cdl", "scl_buf_1")
+
+
+def test_other_cell_refused():
+    with pytest.raises(ValueError, match="no subcircuit scl_buf_1"):
+        read_cell(ROOT / "cdl" / "scl_tap.cdl", "scl_buf_1")
+
+
+def test_swapped_bias_ports_fail():
+    ports, _ = read_cell(CASES / "scl_buf_1_bias_swapped.cdl", "scl_buf_1")
+    with pytest.raises(AssertionError, match="ports"):
+        check_ports("scl_buf_1", ports)
+
+
+@pytest.mark.parametrize(
+    "case, cell, message",
+    [
+        ("scl_buf_1_extra_device.cdl", "scl_buf_1", "6 devices, expected 5"),
+        ("scl_buf_1_load_wide.cdl", "scl_buf_1", "ML2: W"),
+        ("scl_buf_1_load_bulk_vdd.cdl", "scl_buf_1", "ML1: nets"),
+        ("scl_tap_device.cdl", "scl_tap", "1 devices, expected 0"),
+    ],
+)
+def test_wrong_devices_fail(case, cell, message):
+    _, devices = read_cell(CASES / case, cell)
+    with pytest.raises(AssertionError, match=re.escape(message)):
+        check_devices(cell, devices)
+
+
+def test_load_bulk_on_vdd_fails():
+    _, devices = read_cell(CASES / "scl_buf_1_load_bulk_vdd.cdl", "scl_buf_1")
+    with pytest.raises(AssertionError, match="ML1: bulk VDD, drain Y"):
+        check_load_bulks(devices)
+
+
+def writer():
+    spec = importlib.util.spec_from_file_location("write_cdl", WRITER)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_writer_rewrites_subckt_call():
+    line = "xMT TAIL VBN VSS VSS sg13_lv_nmos w='1u' l='2u' ng='1' m='1'"
+    assert writer().mos_element(line) == "MT TAIL VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1"
+
+
+@pytest.mark.parametrize(
+    "line, message",
+    [
+        ("xMT TAIL VBN VSS VSS sg13_lv_nmos w='2*lmin' l='2u' ng='1' m='1'", "not a plain size"),
+        ("xMT TAIL VBN VSS VSS sg13_lv_nmos w='1u l='2u' ng='1' m='1'", "not a plain size"),
+        ("xMT TAIL VBN VSS VSS sg13_lv_nmos w='1' l='2u' ng='1' m='1'", "w=1 has no unit prefix"),
+        ("xMT TAIL VBN VSS VSS sg13_lv_nmos w='1u' l='2e-6' ng='1' m='1'", "l=2e-6 has no unit prefix"),
+        ("xMT TAIL VBN VSS VSS sg13_lv_nmos w='1u' l='2u' ng='1' mult='1'", "not a plain size"),
+        ("xMT TAIL VBN VSS VSS nmos w='1u' l='2u' ng='1' m='1'", "nmos is not one of"),
+        ("xMT TAIL VBN VSS sg13_lv_nmos w='1u' l='2u' ng='1' m='1'", "not a four-terminal"),
+        ("MT TAIL VBN VSS VSS sg13_lv_nmos w='1u' l='2u' ng='1' m='1'", "not a four-terminal"),
+        ("xT TAIL VBN VSS VSS sg13_lv_nmos w='1u' l='2u' ng='1' m='1'", "must begin with M"),
+    ],
+)
+def test_writer_refuses_unexpected_hdl21_output(line, message):
+    with pytest.raises(ValueError, match=message):
+        writer().mos_element(line)
+
+
+def test_writer_deterministic(tmp_path):
+    if not HDL21_PYTHON.exists():
+        pytest.skip("build/venv-hdl21 is absent; make creates it from requirements-hdl21.txt")
+
+    # Write twice into separate folders
+    for run in ("first", "second"):
+        subprocess.run([str(HDL21_PYTHON), str(WRITER), "--out", str(tmp_path / run)], check=True, cwd=ROOT)
+
+    for cell in CELLS:
+        first = (tmp_path / "first" / f"{cell}.cdl").read_text()
+        assert first == (tmp_path / "second" / f"{cell}.cdl").read_text(), f"{cell}: runs differ"
+        assert first == (ROOT / "cdl" / f"{cell}.cdl").read_text(), f"{cell}: committed CDL is stale"
