@@ -1,5 +1,4 @@
-"""SCL cell characteriser"""
-
+# SCL cell characteriser
 import argparse
 import ast
 import hashlib
@@ -18,17 +17,19 @@ from pathlib import Path
 
 import numpy as np
 
+GENERATOR = "scl.characterize"
 KIT = "ihp-sg13g2"
-SLEWS_NS = (10.0, 30.0, 100.0, 300.0, 1000.0, 3000.0)
-LOADS_FF = (1.0, 3.0, 10.0, 30.0, 100.0, 200.0)
+SLEWS_NS = (10.0, 20.0, 50.0, 100.0, 200.0, 300.0, 500.0, 1000.0, 2000.0, 4000.0)
+LOADS_FF = (1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0)
 THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
+NGSPICE_SECONDS = 600
 
-# Each output may move by this share of its swing over the last quarter of its settling window.
-SETTLED_SHARE = 0.002
-
-# The settling window is this many estimated time constants (swing times load over tail current).
+# Size each run from the time constant swing * (load + own load) / iref, and let it settle for
+# SETTLE_TAUS of them after the input ramp. An output may still move by SETTLED_SHARE of its
+# swing over the last quarter of that time; more fails the run rather than bending the thresholds.
 SETTLE_TAUS = 12.0
 OWN_LOAD_FF = 5.0
+SETTLED_SHARE = 0.002
 
 POWER = re.compile(r"(?i)VDD|VCC|VPWR")
 GROUND = re.compile(r"(?i)VSS|VEE|GND|VGND")
@@ -141,10 +142,10 @@ def greatest(values):
     return max(values, key=abs)
 
 
-# Arithmetic and logic in the configuration
+# Arithmetic and logic of the configuration
 
 def arithmetic(text, names):
-    """Value of arithmetic on numbers and named values"""
+    """Value of arithmetic (+ - * / and parentheses) on numbers and named values"""
     try:
         tree = ast.parse(str(text).strip(), mode="eval")
     except SyntaxError as error:
@@ -162,20 +163,24 @@ def arithmetic(text, names):
             return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
         if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
             left, right = value(node.left), value(node.right)
-            if isinstance(node.op, ast.Div) and right == 0:
+            if isinstance(node.op, ast.Add):
+                return left + right
+            if isinstance(node.op, ast.Sub):
+                return left - right
+            if isinstance(node.op, ast.Mult):
+                return left * right
+            if right == 0:
                 raise CharacterisationError(f"{text!r} divides by zero")
-            return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right,
-                    ast.Div: left / right if right else 0.0}[type(node.op)]
+            return left / right
         raise CharacterisationError(f"{text!r} holds something other than numbers, names and + - * /")
 
     return value(tree.body)
 
 
 def logic_value(function, levels):
-    """0 or 1 for a Liberty function (! & | ^ and parentheses) at the given pin levels"""
-    text = str(function).replace("!", "~")
+    """0 or 1 of a Liberty function (! & | ^ and parentheses) at the given pin levels"""
     try:
-        tree = ast.parse(text.strip(), mode="eval")
+        tree = ast.parse(str(function).replace("!", "~").strip(), mode="eval")
     except SyntaxError:
         raise CharacterisationError(f"{function!r} is no Liberty function") from None
 
@@ -190,14 +195,16 @@ def logic_value(function, levels):
             return 1 - value(node.operand)
         if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.BitAnd, ast.BitOr, ast.BitXor)):
             left, right = value(node.left), value(node.right)
-            return {ast.BitAnd: left & right, ast.BitOr: left | right, ast.BitXor: left ^ right}[type(node.op)]
+            if isinstance(node.op, ast.BitAnd):
+                return left & right
+            return left | right if isinstance(node.op, ast.BitOr) else left ^ right
         raise CharacterisationError(f"{function!r} holds something other than pins, ! & | ^ and parentheses")
 
     return value(tree.body)
 
 
 def state_name(state):
-    """A Liberty when condition for a full input state"""
+    """Liberty's when condition for a whole input state"""
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
@@ -255,6 +262,7 @@ class Cell:
         return list(self.logic["functions"].items()) if self.logic else []
 
     def level_pair(self, pin, corner):
+        """(low, high) of an input's drive, or (highest 0, lowest 1) of an output"""
         pair = self.levels.get(pin)
         if not isinstance(pair, list) or len(pair) != 2:
             raise CharacterisationError(f"{self.name}: levels.{pin} must be [low, high]")
@@ -277,7 +285,7 @@ def _merge(into, more, where):
 
 
 def read_config(path, root=None):
-    """The configuration with its included files added, as signoff reads it"""
+    """The configuration with its included files added up"""
     root = Path.cwd() if root is None else Path(root)
     path = Path(path)
     if not path.is_file():
@@ -300,7 +308,11 @@ def corners(config):
             raise CharacterisationError(f"a [[corner]] lacks {', '.join(missing)}")
         if entry["process"] not in ("tt", "ss", "ff", "sf", "fs"):
             raise CharacterisationError(f"corner {entry['name']}: process {entry['process']!r} is not tt, ss, ff, sf or fs")
-        params = {key: float(value) for key, value in entry.get("params", {}).items()}
+        params = {}
+        for key, value in entry.get("params", {}).items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise CharacterisationError(f"corner {entry['name']}: params.{key} = {value!r} is not a number")
+            params[key] = float(value)
         found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), params,
                             entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")))
     if not found:
@@ -330,6 +342,7 @@ def cells(config, netlist_dir):
     for name in names:
         entry = entries.get(name, {})
 
+        # Take a cell's own value, else the library's, where "" takes the default away
         def setting(key, default):
             value = entry.get(key, library.get(key, default))
             return default if value == "" else value
@@ -349,7 +362,7 @@ def _validate(cell):
     signals = [port for port in cell.ports if port not in cell.bias and not POWER.fullmatch(port) and not GROUND.fullmatch(port)]
     if not cell.logic:
         if signals:
-            raise CharacterisationError(f"{cell.name} has signal ports {' '.join(signals)} and no logic known to scl.characterize")
+            raise CharacterisationError(f"{cell.name} has signal ports {' '.join(signals)} and no logic known to {GENERATOR}")
         return
     pins = cell.inputs() + cell.outputs()
     if sorted(pins) != sorted(signals):
@@ -369,10 +382,11 @@ def _validate(cell):
 # Decks and runs
 
 def model_lines(corner, pdk_root):
+    """The kit's model sections for a corner"""
     folder = Path(pdk_root, KIT, "libs.tech/ngspice/models")
+    diode = corner.process if corner.process in ("ss", "ff") else "tt"
     sections = [("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", f"res_{corner.res}"),
-                ("CAP", f"cap_{corner.cap}"), ("HBT", f"hbt_{corner.hbt}"),
-                ("DIO", f"dio_{corner.process if corner.process in ('ss', 'ff') else 'tt'}")]
+                ("CAP", f"cap_{corner.cap}"), ("HBT", f"hbt_{corner.hbt}"), ("DIO", f"dio_{diode}")]
     lines = []
     for name, section in sections:
         path = folder / f"corner{name}.lib"
@@ -396,62 +410,70 @@ class Run:
     pdk_root: str
 
     def ramp(self):
+        """Duration of a straight input ramp whose slew thresholds lie the slew apart"""
         return self.slew / (THRESHOLDS["slew_upper"] - THRESHOLDS["slew_lower"])
 
     def window(self):
         """(time at which the input ramps start, end of the run)"""
         low, high = self.cell.level_pair(self.cell.inputs()[0], self.corner)
-        if "iref" not in self.corner.params:
-            raise CharacterisationError(f"corner {self.corner.name} has no params.iref to size the run")
+        if not self.corner.params.get("iref", 0) > 0:
+            raise CharacterisationError(f"corner {self.corner.name} has no positive params.iref to size the runs")
         settle = SETTLE_TAUS * (high - low) * (self.load + OWN_LOAD_FF * 1e-15) / self.corner.params["iref"]
         lead = 0.02 * (self.ramp() + settle)
         return lead, lead + self.ramp() + settle
 
     def sources(self, start, end):
-        """{pin: PWL text} for inputs moving from one state to the other"""
+        """{pin: PWL points} for inputs moving from one state to the other"""
         lead, stop = self.window()
         found = {}
         for pin in self.cell.inputs():
             low, high = self.cell.level_pair(pin, self.corner)
             first, last = (high if state[pin] else low for state in (start, end))
             points = [(0, first), (lead, first), (lead + self.ramp(), last), (2 * stop, last)]
-            found[pin] = " ".join(f"{when:.9g} {volts:.9g}" for when, volts in points)
+            found[pin] = " ".join(f"{when:.12g} {volts:.9g}" for when, volts in points)
         return found
 
+    def probes(self):
+        cell, supplies = self.cell, self.cell.supplies(self.corner)
+        return ([f"v({node(pin)})" for pin in cell.inputs() + cell.outputs()]
+                + [f"i(v{node(pin)})" for pin in cell.inputs()]
+                + [f"i(vsense_{node(port)})" for port in supplies] + [f"i(vbench_{node(port)})" for port in supplies]
+                + [f"v({node(port)})" for port in cell.bias])
+
     def deck(self):
+        """An ngspice deck that makes both changes of state, each from its operating point"""
         cell, corner = self.cell, self.corner
         lead, stop = self.window()
-        low, high = self.cell.logic["states"]
+        low, high = cell.logic["states"]
         supplies = cell.supplies(corner)
-        connected = [f"dut_{node(port)}" if port in supplies else node(port) for port in cell.ports]
-        lines = [f"* {cell.name} at {corner.name}, slew {self.slew * 1e9:g} ns, load {self.load * 1e15:g} fF",
+        lines = [f"* {cell.name} at {corner.name}, slew {self.slew * 1e9:g} ns, load {self.load * 1e15:g} fF, by {GENERATOR}",
                  *model_lines(corner, self.pdk_root),
                  ".option seed=1",
                  f".temp {corner.temp:g}",
                  f".param vdd={corner.vdd:.9g}",
                  *(f".param {key}={value:.9g}" for key, value in corner.params.items()),
-                 f'.include "{cell.netlist.resolve()}"',
-                 f"xdut {' '.join(connected)} {cell.name}"]
+                 f'.include "{cell.netlist.resolve()}"']
+
+        # Feed each supply through its own sense source, so that the fixture's currents stay out
+        connected = [f"dut_{node(port)}" if port in supplies else node(port) for port in cell.ports]
+        lines.append(f"xdut {' '.join(connected)} {cell.name}")
         for port, volts in supplies.items():
             lines += [f"vbench_{node(port)} {node(port)} 0 {volts:.9g}", f"vsense_{node(port)} {node(port)} dut_{node(port)} 0"]
-        lines += [cell.fixture.strip()]
-        for pin, text in self.sources(low, high).items():
-            lines.append(f"v{node(pin)} {node(pin)} 0 pwl({text})")
-        for pin in cell.outputs():
-            lines.append(f"cload_{node(pin)} {node(pin)} 0 {self.load:.9g}")
-        probes = [f"v({node(pin)})" for pin in cell.inputs() + cell.outputs()]
-        probes += [f"i(v{node(pin)})" for pin in cell.inputs()]
-        probes += [f"i(vsense_{node(port)})" for port in supplies] + [f"i(vbench_{node(port)})" for port in supplies]
-        probes += [f"v({node(port)})" for port in cell.bias]
-        step = (stop - lead) / 1000
+        lines.append(cell.fixture.strip())
+
+        # Drive the inputs and load the outputs
+        lines += [f"v{node(pin)} {node(pin)} 0 pwl({points})" for pin, points in self.sources(low, high).items()]
+        lines += [f"cload_{node(pin)} {node(pin)} 0 {self.load:.9g}" for pin in cell.outputs()]
+
+        # Run both changes with one thread
+        probes, step = " ".join(self.probes()), (stop - lead) / 1000
+        analysis = f"tran {step / 10:.6g} {stop:.12g} 0 {step:.6g}"
         lines += [".option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-                  f"tran {step / 10:.6g} {stop:.9g} 0 {step:.6g}", f"wrdata up.txt {' '.join(probes)}", "destroy all"]
-        for pin, text in self.sources(high, low).items():
-            lines.append(f"alter @v{node(pin)}[pwl] = [ {text} ]")
-        lines += [f"tran {step / 10:.6g} {stop:.9g} 0 {step:.6g}", f"wrdata down.txt {' '.join(probes)}",
-                  "quit", ".endc", ".end", ""]
-        return "\n".join(lines), probes
+                  analysis, f"wrdata up.txt {probes}", "destroy all"]
+        lines += [f"alter @v{node(pin)}[pwl] = [ {points} ]" for pin, points in self.sources(high, low).items()]
+        lines += [analysis, f"wrdata down.txt {probes}", "quit", ".endc", ".end", ""]
+        return "\n".join(lines)
 
 
 def run_ngspice(folder, deck, outputs, pdk_root):
@@ -468,11 +490,13 @@ def run_ngspice(folder, deck, outputs, pdk_root):
     environment = os.environ | {"PDK": KIT, "PDK_ROOT": str(pdk_root), "OMP_NUM_THREADS": "1"}
     try:
         done = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=NGSPICE_SECONDS)
     except FileNotFoundError:
         raise CharacterisationError("ngspice is not on the PATH") from None
     except subprocess.TimeoutExpired:
-        raise CharacterisationError(f"ngspice ran for more than 600 s in {folder}") from None
+        raise CharacterisationError(f"ngspice ran for more than {NGSPICE_SECONDS} s in {folder}") from None
+
+    # Refuse any error that ngspice reports, even with exit code 0
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
     said = re.findall(r"(?im)^.*(?:\berror\b|aborted|timestep too small|singular matrix|no convergence).*$", log + done.stderr)
     if done.returncode != 0 or said:
@@ -483,70 +507,81 @@ def run_ngspice(folder, deck, outputs, pdk_root):
 
 
 def read_waves(path, probes):
-    """{probe: samples} with 'time', from a wrdata file with vector names"""
-    lines = Path(path).read_text(errors="replace").splitlines()
+    """{probe: samples} and 'time', from a wrdata file with vector names"""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no waveform file {path}")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if len(lines) < 3:
         raise MeasurementError(f"{path} holds no waveform")
-    header = lines[0].split()
-    wanted = ["time"] + probes
-    if [name.lower() for name in header] != [name.lower() for name in wanted]:
-        raise MeasurementError(f"{path} has columns {' '.join(header)}, expected {' '.join(wanted)}")
+    wanted = ["time"] + list(probes)
+    if [name.lower() for name in lines[0].split()] != [name.lower() for name in wanted]:
+        raise MeasurementError(f"{path} has columns {lines[0].strip()}, and {' '.join(wanted)} were asked for")
     try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+        rows = [[float(word) for word in line.split()] for line in lines[1:]]
     except ValueError as error:
         raise MeasurementError(f"{path} holds a value that is not a number: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(wanted):
-        raise MeasurementError(f"{path} has rows of unequal length")
+    if any(len(row) != len(wanted) for row in rows):
+        raise MeasurementError(f"{path} has rows of another length than its {len(wanted)} columns")
+    table = np.array(rows)
     if not np.isfinite(table).all():
         raise MeasurementError(f"{path} holds a value that is not a finite number")
     return {name: table[:, at] for at, name in enumerate(wanted)}
 
 
 def measure_edge(run, waves, start, end):
-    """Delays, transitions, energies and charges of one change from state start to state end"""
+    """Delays, transitions, levels, energy and charges of one change from state start to state end"""
     cell, corner = run.cell, run.corner
     time = waves["time"]
     lead, stop = run.window()
+    if abs(time[-1] - stop) > 1e-6 * stop:
+        raise MeasurementError(f"the run ends at {time[-1]:.6g} s instead of {stop:.6g} s")
+    stop = float(time[-1])
     quiet = lead + run.ramp()
-    since = quiet + 0.75 * (stop - quiet)
     result = {"arcs": {}, "levels": {}, "energy": {}, "charge": {}, "standing": {}}
-    crossings = {}
+
+    # Place each input's threshold at a share of its driven levels
+    thresholds = {}
     for pin in cell.inputs():
         low, high = cell.level_pair(pin, corner)
-        rising = end[pin] > start[pin]
-        crossings[pin] = (crossing(time, waves[f"v({node(pin)})"], low + THRESHOLDS["input"] * (high - low), rising), rising)
+        thresholds[pin] = (low + THRESHOLDS["input"] * (high - low), end[pin] > start[pin])
+
+    # Time each output against its own settled start and end
     switching = []
     for pin, function in cell.functions():
         before, after = logic_value(function, start), logic_value(function, end)
         volts = waves[f"v({node(pin)})"]
-        first, last = swing(time, volts, since)
+        first, last = swing(time, volts, quiet + 0.75 * (stop - quiet))
         highest_zero, lowest_one = cell.level_pair(pin, corner)
         for level, value in ((before, first), (after, last)):
             if (level and value < lowest_one) or (not level and value > highest_zero):
                 raise MeasurementError(f"{cell.name} {pin} settles at {value:.4f} V where its function gives {level} "
-                                       f"(levels {highest_zero:.4f} V and {lowest_one:.4f} V), slew {run.slew:g} s, load {run.load:g} F")
+                                       f"(levels {highest_zero:.4f} V and {lowest_one:.4f} V)")
         result["levels"][pin] = {str(before): first, str(after): last}
         if before == after:
             continue
         switching.append(pin)
         rising = after > before
         low, high = min(first, last), max(first, last)
-        middle = crossing(time, volts, low + THRESHOLDS["output"] * (high - low), rising, lead)
+        middle = low + THRESHOLDS["output"] * (high - low)
         slew = transition(time, volts, low, high, rising, THRESHOLDS["slew_lower"], THRESHOLDS["slew_upper"], lead)
-        for related, (moment, related_rising) in crossings.items():
+        for related, (level, related_rising) in thresholds.items():
             sense = "positive_unate" if related_rising == rising else "negative_unate"
-            result["arcs"][pin, related] = {"sense": sense, "edge": "rise" if rising else "fall",
-                                            "delay": middle - moment, "transition": slew}
+            took = delay(time, waves[f"v({node(related)})"], level, related_rising, volts, middle, rising, lead)
+            result["arcs"][pin, related] = {"sense": sense, "edge": "rise" if rising else "fall", "delay": took, "transition": slew}
     if not switching:
         raise MeasurementError(f"{cell.name}: no output switches from {state_name(start)} to {state_name(end)}")
+
+    # Take the standing currents over the last quarter of the settling time
     tail = (stop - 0.25 * (stop - quiet), stop)
-    supplies = cell.supplies(corner)
     drawn = 0.0
-    for port, volts in supplies.items():
+    for port, volts in cell.supplies(corner).items():
         amperes = waves[f"i(vsense_{node(port)})"]
         standing = mean_current(time, amperes, *tail)
         result["standing"][port] = {"cell": standing, "bench": -mean_current(time, waves[f"i(vbench_{node(port)})"], *tail)}
         drawn += volts * charge(time, amperes, standing)
+
+    # Share the supply energy among the switching outputs, less what a power tool adds for the load
     for pin in switching:
         edge = result["arcs"][pin, cell.inputs()[0]]["edge"]
         result["energy"][pin] = {"edge": edge, "value": drawn / len(switching) - run.load * corner.vdd ** 2 / 2}
@@ -559,145 +594,147 @@ def measure_edge(run, waves, start, end):
 
 def simulate(run):
     """Measurements of one run: both changes of state at one slew and load"""
-    deck, probes = run.deck()
-    run_ngspice(run.folder, deck, ["up.txt", "down.txt"], run.pdk_root)
+    run_ngspice(run.folder, run.deck(), ["up.txt", "down.txt"], run.pdk_root)
     low, high = run.cell.logic["states"]
-    return {"slew": run.slew, "load": run.load,
-            "up": measure_edge(run, read_waves(run.folder / "up.txt", probes), low, high),
-            "down": measure_edge(run, read_waves(run.folder / "down.txt", probes), high, low)}
+    return {"slew_ns": run.slew * 1e9, "load_ff": run.load * 1e15,
+            "up": measure_edge(run, read_waves(run.folder / "up.txt", run.probes()), low, high),
+            "down": measure_edge(run, read_waves(run.folder / "down.txt", run.probes()), high, low)}
 
 
-def _simulate_safely(run):
+def _simulate_reporting(run):
     try:
         return simulate(run), None
     except CharacterisationError as error:
         return None, f"{run.folder}: {error}"
 
 
-# Tables
+# Records
 
 def tables(cell, corner, results, slews, loads):
-    """The characterisation record of one logic cell at one corner"""
-    grid = {(result["slew"], result["load"]): result for result in results}
-    missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in grid]
+    """Tables, capacitances, leakage and levels of one logic cell at one corner"""
+    grid = {(round(result["slew_ns"], 6), round(result["load_ff"], 6)): result for result in results}
+    missing = [(slew, load) for slew in slews for load in loads if (round(slew, 6), round(load, 6)) not in grid]
     if missing:
-        raise CharacterisationError(f"{cell.name} at {corner.name}: no run for slew and load {missing[:3]}")
-    states = cell.logic["states"]
-    arcs = {}
-    for pin, related in [(pin, related) for pin in cell.outputs() for related in cell.inputs()]:
-        arc = {"pin": pin, "related_pin": related}
-        for slew_at, slew in enumerate(slews):
-            for load_at, load in enumerate(loads):
-                for change in ("up", "down"):
-                    found = grid[slew, load][change]["arcs"].get((pin, related))
-                    if not found:
-                        continue
-                    if arc.setdefault("timing_sense", found["sense"]) != found["sense"]:
-                        raise MeasurementError(f"{cell.name} {related} to {pin} is both positive and negative unate")
-                    for kind, value in (("cell", found["delay"]), ("transition", found["transition"])):
-                        key = f"cell_{found['edge']}" if kind == "cell" else f"{found['edge']}_transition"
-                        arc.setdefault(key, np.full((len(slews), len(loads)), np.nan))[slew_at, load_at] = value * 1e9
+        raise CharacterisationError(f"{cell.name} at {corner.name} has no run at slew and load {missing[:3]}")
+    points = [(i, j, grid[round(slew, 6), round(load, 6)]) for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads))]
+    shape = (len(slews), len(loads))
+
+    # Fill the delay and transition tables of each arc
+    arcs = []
+    for pin, related in itertools.product(cell.outputs(), cell.inputs()):
+        arc, filled = {"pin": pin, "related_pin": related}, {}
+        for (i, j, result), change in itertools.product(points, ("up", "down")):
+            found = result[change]["arcs"].get((pin, related))
+            if not found:
+                continue
+            if arc.setdefault("timing_sense", found["sense"]) != found["sense"]:
+                raise MeasurementError(f"{cell.name} {related} to {pin} is both positive and negative unate")
+            filled.setdefault(f"cell_{found['edge']}", np.full(shape, np.nan))[i, j] = found["delay"] * 1e9
+            filled.setdefault(f"{found['edge']}_transition", np.full(shape, np.nan))[i, j] = found["transition"] * 1e9
         for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            if key not in arc or np.isnan(arc[key]).any():
+            if key not in filled or np.isnan(filled[key]).any():
                 raise MeasurementError(f"{cell.name} {related} to {pin} has no complete {key} table")
-            if key.endswith("transition") and (arc[key] <= 0).any():
+            if key.endswith("transition") and (filled[key] <= 0).any():
                 raise MeasurementError(f"{cell.name} {related} to {pin} has a {key} of zero or less")
-            arc[key] = arc[key].round(6).tolist()
-        arcs[pin, related] = arc
+            arc[key] = filled[key].round(6).tolist()
+        arcs.append(arc)
+
+    # Fill the energy tables of each output
     energy = {}
-    for (slew_at, slew), (load_at, load), change in itertools.product(enumerate(slews), enumerate(loads), ("up", "down")):
-        for pin, found in grid[slew, load][change]["energy"].items():
-            table = energy.setdefault(pin, {}).setdefault(found["edge"], np.full((len(slews), len(loads)), np.nan))
-            table[slew_at, load_at] = found["value"] * 1e15
+    for (i, j, result), change in itertools.product(points, ("up", "down")):
+        for pin, found in result[change]["energy"].items():
+            energy.setdefault(pin, {}).setdefault(found["edge"], np.full(shape, np.nan))[i, j] = found["value"] * 1e15
     for pin in cell.outputs():
-        if set(energy.get(pin, {})) != {"rise", "fall"} or any(np.isnan(table).any() for table in energy[pin].values()):
+        if sorted(energy.get(pin, {})) != ["fall", "rise"] or any(np.isnan(values).any() for values in energy[pin].values()):
             raise MeasurementError(f"{cell.name} {pin} has no complete rise and fall energy tables")
-    energy = {pin: {edge: table.round(6).tolist() for edge, table in edges.items()} for pin, edges in energy.items()}
-    lightest = grid[slews[0], loads[0]]
+
+    # Take capacitance, leakage and levels from the fastest slew into the lightest load
+    lightest = grid[round(slews[0], 6), round(loads[0], 6)]
     capacitance = {}
     for pin in cell.inputs():
         low, high = cell.level_pair(pin, corner)
         capacitance[pin] = abs(greatest([lightest[change]["charge"][pin] for change in ("up", "down")])) / (high - low) * 1e15
     supplies = cell.supplies(corner)
-    leakage, bench = {}, {}
-    for state, change in ((states[1], "up"), (states[0], "down")):
-        standing = [grid[slew, load][change]["standing"] for slew in slews for load in loads]
-        leakage[state_name(state)] = float(np.mean([sum(volts * row[port]["cell"] for port, volts in supplies.items())
-                                                    for row in standing])) * 1e9
-        bench[state_name(state)] = float(np.mean([sum(volts * row[port]["bench"] for port, volts in supplies.items())
-                                                  for row in standing])) * 1e9
-    levels = {}
-    for pin in cell.outputs():
-        for change in ("up", "down"):
-            for level, volts in lightest[change]["levels"][pin].items():
-                levels.setdefault(pin, {})[level] = round(volts, 6)
-    return {"arcs": list(arcs.values()), "internal_energy_fj": energy, "capacitance_ff": capacitance,
-            "leakage_nw": leakage, "bench_power_nw": bench, "output_levels_v": levels,
+    leakage, bench, levels = {}, {}, {}
+    for state, change in zip(cell.logic["states"][::-1], ("up", "down")):
+        standing = lightest[change]["standing"]
+        leakage[state_name(state)] = sum(volts * standing[port]["cell"] for port, volts in supplies.items()) * 1e9
+        bench[state_name(state)] = sum(volts * standing[port]["bench"] for port, volts in supplies.items()) * 1e9
+        for pin, found in lightest[change]["levels"].items():
+            levels.setdefault(pin, {}).update({level: round(volts, 6) for level, volts in found.items()})
+    return {"arcs": arcs,
+            "internal_energy_fj": {pin: {edge: values.round(6).tolist() for edge, values in edges.items()} for pin, edges in energy.items()},
+            "capacitance_ff": {pin: round(value, 6) for pin, value in capacitance.items()},
+            "leakage_nw": {state: round(value, 6) for state, value in leakage.items()},
+            "bench_power_nw": {state: round(value, 6) for state, value in bench.items()},
+            "output_levels_v": levels,
             "bias_v": {port: round(volts, 6) for port, volts in lightest["up"]["bias"].items()}}
-
-
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def record(cell, corner, config_path):
     """The part of a record that every cell has"""
-    return {"generator": "scl.characterize", "cell": cell.name, "corner": corner.record(), "configuration": str(config_path),
-            "netlist": str(cell.netlist), "netlist_sha256": digest(cell.netlist), "ports": cell.ports,
-            "supplies": cell.supplies(corner), "bias": cell.bias}
+    return {"generator": GENERATOR, "cell": cell.name, "corner": corner.record(), "configuration": str(config_path),
+            "netlist": str(cell.netlist), "netlist_sha256": hashlib.sha256(cell.netlist.read_bytes()).hexdigest(),
+            "ports": cell.ports, "supplies": cell.supplies(corner), "bias": cell.bias}
 
 
-def logic_record(cell, corner):
+def logic_record(cell, corner, slews, loads):
     return {"inputs": {pin: list(cell.level_pair(pin, corner)) for pin in cell.inputs()},
             "outputs": dict(cell.logic["functions"]),
             "output_levels": {pin: list(cell.level_pair(pin, corner)) for pin in cell.outputs()},
             "legal": cell.legal, "states": [state_name(state) for state in cell.logic["states"]],
-            "thresholds": THRESHOLDS, "waveform": "straight ramp", "slew_derate": 1.0,
-            "slew_index_ns": list(SLEWS_NS), "load_index_ff": list(LOADS_FF)}
+            "thresholds": dict(THRESHOLDS), "waveform": "straight ramp", "slew_derate": 1.0,
+            "slew_index_ns": list(slews), "load_index_ff": list(loads)}
 
 
 def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS_NS, loads=LOADS_FF, log=print):
-    """Characterise every cell at every corner and write out/CORNER/CELL.json"""
+    """Characterise every cell at every corner into out/CORNER/CELL.json"""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root or not Path(pdk_root, KIT).is_dir():
         raise CharacterisationError(f"PDK_ROOT ({pdk_root}) holds no {KIT}")
+    if jobs < 1:
+        raise CharacterisationError(f"{jobs} jobs cannot run anything")
     config = read_config(config_path)
     every_corner, every_cell = corners(config), cells(config, netlist_dir)
     out = Path(out)
+
+    # Clear old records and run folders, so that no stale result survives a failure
     runs = []
-    for corner in every_corner:
-        for cell in every_cell:
-            (out / corner.name / f"{cell.name}.json").unlink(missing_ok=True)
-            shutil.rmtree(out / corner.name / cell.name, ignore_errors=True)
-            if cell.logic:
-                cell.level_pair(cell.inputs()[0], corner)
-                runs += [Run(cell, corner, slew * 1e-9, load * 1e-15, out / corner.name / cell.name / f"s{i}_l{j}", pdk_root)
-                         for i, slew in enumerate(slews) for j, load in enumerate(loads)]
-    log(f"scl.characterize: {len(runs)} ngspice runs on {jobs} processes")
-    started, done, results = time.monotonic(), 0, []
-    with multiprocessing.get_context("fork").Pool(jobs) as pool:
-        for result, error in pool.imap(_simulate_safely, runs):
-            if error:
-                pool.terminate()
-                raise CharacterisationError(error)
-            done += 1
-            results.append(result)
-            if done % 12 == 0 or done == len(runs):
-                log(f"scl.characterize: {done} of {len(runs)} runs done after {time.monotonic() - started:.0f} s")
-    for corner in every_corner:
-        for cell in every_cell:
-            entry = record(cell, corner, config_path)
-            if cell.logic:
-                mine = [result for run, result in zip(runs, results) if run.cell is cell and run.corner is corner]
-                converted = [result | {"slew": round(result["slew"] * 1e9, 9), "load": round(result["load"] * 1e15, 9)} for result in mine]
-                entry |= logic_record(cell, corner) | tables(cell, corner, converted, list(slews), list(loads))
-                entry["slew_index_ns"], entry["load_index_ff"] = list(slews), list(loads)
-            path = out / corner.name / f"{cell.name}.json"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.with_suffix(".tmp").write_text(json.dumps(entry, indent=1) + "\n")
-            path.with_suffix(".tmp").replace(path)
-            log(f"scl.characterize: wrote {path}")
-    log(f"scl.characterize: {len(runs)} runs in {time.monotonic() - started:.0f} s")
+    for corner, cell in itertools.product(every_corner, every_cell):
+        (out / corner.name / f"{cell.name}.json").unlink(missing_ok=True)
+        shutil.rmtree(out / corner.name / cell.name, ignore_errors=True)
+        if cell.logic:
+            for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
+                folder = out / corner.name / cell.name / f"s{i}_l{j}"
+                runs.append(Run(cell, corner, slew * 1e-9, load * 1e-15, folder, pdk_root))
+    for run in runs:
+        run.deck()
+
+    # Run ngspice in a pool, and stop at the first failure
+    log(f"{GENERATOR}: {len(runs)} ngspice runs on {jobs} processes")
+    started, results = time.monotonic(), []
+    if runs:
+        with multiprocessing.get_context("fork").Pool(jobs) as pool:
+            for result, error in pool.imap(_simulate_reporting, runs):
+                if error:
+                    pool.terminate()
+                    raise CharacterisationError(error)
+                results.append(result)
+                if len(results) % 20 == 0 or len(results) == len(runs):
+                    log(f"{GENERATOR}: {len(results)} of {len(runs)} runs done after {time.monotonic() - started:.0f} s")
+
+    # Write one record per corner and cell
+    for corner, cell in itertools.product(every_corner, every_cell):
+        entry = record(cell, corner, config_path)
+        if cell.logic:
+            mine = [result for run, result in zip(runs, results) if run.cell is cell and run.corner is corner]
+            entry |= logic_record(cell, corner, slews, loads) | tables(cell, corner, mine, list(slews), list(loads))
+        path = out / corner.name / f"{cell.name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.with_suffix(".tmp").write_text(json.dumps(entry, indent=1) + "\n")
+        path.with_suffix(".tmp").replace(path)
+        log(f"{GENERATOR}: wrote {path}")
+    log(f"{GENERATOR}: {len(runs)} runs in {time.monotonic() - started:.0f} s")
 
 
 def main(argv=None):
@@ -707,12 +744,10 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder for CORNER/CELL.json and the run folders")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="parallel ngspice runs (default: nproc)")
     options = parser.parse_args(argv)
-    if options.jobs < 1:
-        parser.error("--jobs must be 1 or more")
     try:
         characterise(options.config, options.netlist_dir, options.out, options.jobs)
     except CharacterisationError as error:
-        print(f"scl.characterize: error: {error}", file=sys.stderr)
+        print(f"{GENERATOR}: error: {error}", file=sys.stderr)
         return 1
     return 0
 

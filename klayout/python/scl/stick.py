@@ -105,9 +105,9 @@ class Compiler:
     # Place the columns and gates of one strip
     def place_strip(self, strip):
         r = self.rules
-        if strip.width < r.Act_a:
+        if strip.width < r.Act_a - 1e-9:
             raise StickError(f"Act.a: strip width {strip.width} um is under {r.Act_a} um")
-        if strip.width < r.Cnt_a + 2 * r.Cnt_c:
+        if strip.width < r.Cnt_a + 2 * r.Cnt_c - 1e-9:
             raise StickError(f"Cnt.c: strip width {strip.width} um cannot hold a contact")
         if not strip.items or isinstance(strip.items[0], Gate) or isinstance(strip.items[-1], Gate):
             raise StickError(f"Act.c: strip at x={strip.x} must begin and end with a contact")

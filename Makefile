@@ -1,0 +1,81 @@
+# THALIS SG13G2 SCL library
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIG := signoff/sg13g2_scl.toml
+VENV := build/venv
+HDL_VENV := build/venv-hdl21
+PY := $(CURDIR)/$(VENV)/bin/python
+export PYTHONPATH := $(CURDIR)/klayout/python
+export PDK := ihp-sg13g2
+
+.PHONY: all venvs cdl gds lef extract char lib verilog views datasheet test pytest signoff pending update clean
+
+all: views datasheet
+
+# Create the venvs
+venvs: $(VENV)/.done $(HDL_VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+$(HDL_VENV)/.done: requirements-hdl21.txt
+	$(PYTHON) -m venv $(HDL_VENV)
+	$(HDL_VENV)/bin/pip install --disable-pip-version-check -q -r requirements-hdl21.txt
+	touch $@
+
+# Write the schematic netlists
+cdl: | $(HDL_VENV)/.done
+	$(HDL_VENV)/bin/python schematic/write_cdl.py --out build/cdl
+
+# Compile the stick diagrams
+gds: | $(VENV)/.done
+	$(PY) -m scl.build --out build/gds
+
+lef: gds
+	$(PY) -m scl.lef --gds-dir build/gds --out build/lef
+
+# Extract with signoff, from the layout and the committed schematic
+extract: gds
+	signoff extract $(CONFIG)
+
+char: extract
+	$(PY) -m scl.characterize --config $(CONFIG) --netlist-dir build/extracted --out build/char --jobs $(JOBS)
+
+lib: char lef
+	$(PY) -m scl.liberty --char build/char --lef-dir build/lef --out build/lib
+
+verilog: lib
+	$(PY) -m scl.verilog --lib build/lib/sg13g2_scl_tt.lib --out build/verilog
+
+views: cdl lef lib verilog
+
+# Print the datasheet of the last recorded signoff run
+datasheet: | $(VENV)/.done
+	@$(PY) -m scl.datasheet
+
+# Copy the built views over the committed ones
+update: views
+	cp build/cdl/*.cdl cdl/
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+pytest: | $(VENV)/.done
+	$(PY) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: all
+	$(MAKE) pytest
+	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build/gds build/lef build/lib build/verilog build/cdl build/char build/extracted build/signoff

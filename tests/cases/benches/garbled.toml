@@ -1,0 +1,3 @@
+# A configuration cut off inside a table header
+[[corner
+name = "tt"

@@ -1,0 +1,4 @@
+* scl_tap test netlist
+.subckt scl_tap VDD VSS
++ VBN VBP
+.ends scl_tap

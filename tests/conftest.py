@@ -1,0 +1,6 @@
+# Test set-up
+import sys
+from pathlib import Path
+
+# Import the generator package from the tree
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "klayout" / "python"))

@@ -1,0 +1,264 @@
+# Datasheet bench tests
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "benches"
+CONFIG = ROOT / "signoff" / "sg13g2_scl.toml"
+CDL = ROOT / "cdl" / "scl_buf_1.cdl"
+EDGES = ROOT / "benches" / "scl_buf_1_edges.sp"
+RATE = ROOT / "benches" / "scl_buf_1_rate.sp"
+EDGE_FIGURES = ["drift_mv", "swing_mv", "swing_ut", "idd_na", "delay_rise_ns", "delay_fall_ns", "delay_ns"]
+BOLTZMANN_PER_CHARGE = 8.617333262e-5
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|failed!|warning from checkvalid|undefined parameter|"
+                        r"timestep too small|simulation\(s\) aborted", re.I)
+
+
+class BenchError(Exception):
+    """A bench run whose figures cannot be trusted."""
+
+
+def entries(key, config=CONFIG):
+    """The [[key]] tables of a sign-off configuration and of the files that it includes."""
+    top = tomllib.loads(config.read_text())
+    included = top.get("include", [])
+    found = list(top.get(key, []))
+    for name in [included] if isinstance(included, str) else included:
+        found += tomllib.loads((ROOT / name).read_text()).get(key, [])
+    return found
+
+
+def corner(name, config=CONFIG):
+    for entry in entries("corner", config):
+        if entry.get("name") == name:
+            return entry
+    raise BenchError(f"{config.name} has no corner {name}")
+
+
+def fixture_text(config=CONFIG):
+    for entry in entries("cell", config):
+        if entry.get("name") == "scl_buf_1" and "fixture" in entry:
+            return entry["fixture"]
+    raise BenchError(f"{config.name} gives scl_buf_1 no fixture")
+
+
+def circuit_lines(text):
+    """The lines of a SPICE text without blanks and comments, stripped."""
+    return [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
+def ngspice_cell(cdl):
+    """The CDL text for ngspice, where the kit's MOS devices are subcircuits, so their M elements become X calls."""
+    if not re.search(r"(?im)^\.subckt\s+scl_buf_1\s", cdl):
+        raise BenchError("the CDL defines no subcircuit scl_buf_1")
+    lines = []
+    for line in cdl.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "mM" and words[5] in KIT_DEVICES:
+            line = "X" + line
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(deck, corner_name, folder, **overrides):
+    """Run a bench deck on the CDL at a corner, in a folder of its own, and return the log.
+
+    The wrapper loads the kit's models and the temperature, which signoff supplies when it runs the
+    deck. The corner's parameters and then the overrides follow the deck, so they win."""
+    if not shutil.which("ngspice"):
+        raise BenchError("ngspice is not installed")
+    if "PDK_ROOT" not in os.environ:
+        raise BenchError("PDK_ROOT is not set")
+    entry = corner(corner_name)
+    folder.mkdir(parents=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    (folder / "cell.spice").write_text(ngspice_cell(CDL.read_text()))
+
+    # Replace the title and the end
+    body = [line for line in deck.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+    parameters = {"vdd": entry["vdd"], **entry.get("params", {}), **overrides}
+    text = [f"{deck.stem} standalone at {corner_name}", f".lib cornerMOSlv.lib mos_{entry['process']}",
+            f".temp {entry['temp']}", ".include cell.spice", *body,
+            *(f".param {name}={value}" for name, value in parameters.items()), ".end"]
+    (folder / "run.sp").write_text("\n".join(text) + "\n")
+
+    # Run one thread in batch mode
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode:
+        first = next((line.strip() for line in log.splitlines() if ERROR_LINE.search(line)), "no error line")
+        raise BenchError(f"ngspice exited with {done.returncode} in {folder}: {first}")
+    return log
+
+
+def figures(log, names):
+    """The named figures that a log printed as 'name = number'.
+
+    Any error line, failed measure, or figure that is missing, printed twice or not a finite number raises."""
+    lines = log.splitlines()
+    for line in lines:
+        if ERROR_LINE.search(line):
+            raise BenchError(line.strip())
+    printed = {}
+    for line in lines:
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match[1] in names:
+            printed.setdefault(match[1], []).append(match[2])
+    values = {}
+    for name in names:
+        texts = printed.get(name, [])
+        if len(texts) != 1:
+            raise BenchError(f"{name} was printed {len(texts)} times")
+        try:
+            values[name] = float(texts[0])
+        except ValueError:
+            raise BenchError(f"{name} = {texts[0]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{name} = {texts[0]} is not finite")
+    return values
+
+
+def printed_count(log, name):
+    return len(re.findall(rf"(?m)^\s*{name}\s*=", log))
+
+
+def test_figures_reads_a_clean_log():
+    print("reading printed.log")
+    got = figures((CASES / "printed.log").read_text(), ["swing_ut", "delay_ns", "drift_mv", "rise_s"])
+    assert got == {"swing_ut": 5.896099, "delay_ns": 163.2171, "drift_mv": 0.0, "rise_s": 1.288694e-07}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.log", "not a number"),
+    ("nan.log", "not finite"),
+    ("twice.log", "printed 2 times"),
+    ("failed_measure.log", "failed!"),
+    ("search_error.log", "rate_low"),
+])
+def test_figures_refuses_a_bad_log(case, message):
+    print(f"reading {case}")
+    with pytest.raises(BenchError, match=message):
+        figures((CASES / case).read_text(), ["delay_ns"])
+
+
+def test_figures_refuses_a_missing_figure():
+    with pytest.raises(BenchError, match="fmax_mhz was printed 0 times"):
+        figures((CASES / "printed.log").read_text(), ["delay_ns", "fmax_mhz"])
+
+
+def test_corner_is_read_through_the_include():
+    assert corner("tt", CASES / "no_fixture.toml")["params"]["vsw"] == 0.154
+
+
+def test_corner_refuses_an_unknown_name():
+    with pytest.raises(BenchError, match="no corner ff"):
+        corner("ff", CASES / "no_fixture.toml")
+
+
+def test_corner_refuses_a_garbled_configuration():
+    with pytest.raises(tomllib.TOMLDecodeError):
+        corner("tt", CASES / "garbled.toml")
+
+
+def test_fixture_text_refuses_a_cell_without_fixture():
+    with pytest.raises(BenchError, match="no fixture"):
+        fixture_text(CASES / "no_fixture.toml")
+
+
+def test_ngspice_cell_calls_kit_devices_as_subcircuits():
+    text = ngspice_cell((CASES / "buffer.cdl").read_text())
+    assert "XMT TAIL VBN VSS VSS sg13_lv_nmos" in text
+    assert "XML1 Y VBP VDD Y sg13_lv_pmos" in text
+    assert "\nXR1 Y VDD rppd" in text
+
+
+def test_ngspice_cell_refuses_a_cdl_without_the_buffer():
+    with pytest.raises(BenchError, match="no subcircuit scl_buf_1"):
+        ngspice_cell((CASES / "tap_only.cdl").read_text())
+
+
+def test_decks_carry_the_configured_fixture():
+    fixture = circuit_lines(fixture_text())
+    for deck in (EDGES, RATE):
+        print(f"comparing the fixture of {deck.name}")
+        lines = circuit_lines(deck.read_text())
+        assert fixture and fixture[0] in lines, f"{deck.name} lacks the fixture"
+        start = lines.index(fixture[0])
+        assert lines[start:start + len(fixture)] == fixture
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_edges_deck_scales_swing_and_isolates_the_cell(tmp_path, name):
+    print(f"edges deck at {name}")
+    entry = corner(name)
+    got = figures(run_deck(EDGES, name, tmp_path / name), EDGE_FIGURES)
+    print(got)
+
+    # Check U_T at the corner's own temperature
+    thermal = BOLTZMANN_PER_CHARGE * (entry["temp"] + 273.15)
+    assert got["swing_ut"] == pytest.approx(got["swing_mv"] / 1e3 / thermal, rel=1e-4)
+
+    # Check that the fixture's two replica branches are left out
+    iref_na = entry["params"]["iref"] * 1e9
+    assert 0.5 * iref_na < got["idd_na"] < 1.5 * iref_na
+
+
+@pytest.mark.parametrize("overrides, slower", [({}, "fall"), ({"vsw": 0.3}, "rise")])
+def test_edges_deck_takes_the_slower_edge(tmp_path, overrides, slower):
+    print(f"edges deck at tt with {overrides or 'no overrides'}")
+    got = figures(run_deck(EDGES, "tt", tmp_path / "run", **overrides), EDGE_FIGURES)
+    rise, fall = got["delay_rise_ns"], got["delay_fall_ns"]
+    print(f"rise {rise:.1f} ns, fall {fall:.1f} ns, worst {got['delay_ns']:.1f} ns")
+    assert ("fall" if fall > rise else "rise") == slower
+    assert got["delay_ns"] == pytest.approx(max(rise, fall), rel=1e-6)
+
+
+def test_edges_deck_refuses_unsettled_levels(tmp_path):
+    # Learn the drift of a short hold with no limit
+    print("edges deck at tt with a 1 us hold")
+    loose = figures(run_deck(EDGES, "tt", tmp_path / "loose", hold="1u", drift_limit=1), EDGE_FIGURES)
+    drift = loose["drift_mv"] / 1e3
+    assert drift > 1e-4
+
+    # Put the limit just above, then just below
+    figures(run_deck(EDGES, "tt", tmp_path / "above", hold="1u", drift_limit=1.05 * drift), EDGE_FIGURES)
+    with pytest.raises(BenchError, match="not settled"):
+        figures(run_deck(EDGES, "tt", tmp_path / "below", hold="1u", drift_limit=0.95 * drift), EDGE_FIGURES)
+
+
+def test_edges_deck_fails_on_a_garbled_corner_parameter(tmp_path):
+    with pytest.raises(BenchError, match="exited"):
+        run_deck(EDGES, "tt", tmp_path / "run", vsw="vdd_low")
+
+
+def test_rate_deck_search_is_bounded_and_refuses_a_bad_bracket(tmp_path):
+    low, high, steps = 1e5, 1e7, 6
+    print(f"rate deck at tt from {low:g} to {high:g} Hz in {steps} steps")
+    log = run_deck(RATE, "tt", tmp_path / "wide", rate_low=low, rate_high=high, steps=steps)
+    fmax = figures(log, ["fmax_mhz"])["fmax_mhz"] * 1e6
+    assert printed_count(log, "y_reached_high") == steps + 2
+
+    # Bound the true limit by the last bracket
+    step = (high / low) ** (1 / 2 ** steps)
+    print(f"fmax {fmax:.4g} Hz, bracket step {step:.4f}")
+
+    # Start just past each end of the bracket
+    with pytest.raises(BenchError, match="rate_low"):
+        figures(run_deck(RATE, "tt", tmp_path / "low", rate_low=1.05 * step * fmax, rate_high=high, steps=steps), ["fmax_mhz"])
+    with pytest.raises(BenchError, match="rate_high"):
+        figures(run_deck(RATE, "tt", tmp_path / "high", rate_low=low, rate_high=0.95 * fmax, steps=steps), ["fmax_mhz"])
+
+    # Search again inside a narrow bracket
+    narrow = figures(run_deck(RATE, "tt", tmp_path / "narrow", rate_low=0.95 * fmax, rate_high=1.05 * step * fmax,
+                              steps=3), ["fmax_mhz"])["fmax_mhz"] * 1e6
+    assert 0.95 * fmax <= narrow <= step * fmax

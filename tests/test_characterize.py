@@ -1,0 +1,423 @@
+# Characteriser tests
+import json
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scl import characterize as ch
+from scl.characterize import CharacterisationError, MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "char"
+CONFIG = CASES / "config.toml"
+
+
+def ramp(start, stop, low, high, begin=0.0, end=10.0, count=1001):
+    """A straight ramp from low to high between start and stop, flat elsewhere"""
+    time = np.linspace(begin, end, count)
+    return time, np.interp(time, [start, stop], [low, high])
+
+
+def load_cells():
+    config = ch.read_config(CONFIG, ROOT)
+    return config, ch.corners(config), ch.cells(config, CASES / "netlists")
+
+
+# Crossings, delays and transitions
+
+def test_crossing_of_a_rising_ramp():
+    time, volts = ramp(2.0, 4.0, 0.0, 1.0)
+    assert ch.crossing(time, volts, 0.5, True) == pytest.approx(3.0)
+    assert ch.crossing(time, volts, 0.25, True) == pytest.approx(2.5)
+
+
+def test_crossing_of_a_falling_ramp():
+    time, volts = ramp(2.0, 4.0, 1.2, 1.0)
+    assert ch.crossing(time, volts, 1.1, False) == pytest.approx(3.0)
+
+
+def test_crossing_just_inside_and_just_past_the_swing():
+    time, volts = ramp(2.0, 4.0, 0.0, 1.0)
+    assert ch.crossing(time, volts, 1.0 - 1e-9, True) == pytest.approx(4.0, abs=1e-6)
+    with pytest.raises(MeasurementError, match="never rises"):
+        ch.crossing(time, volts, 1.0 + 1e-9, True)
+    with pytest.raises(MeasurementError, match="never falls"):
+        ch.crossing(time, volts, 0.5, False)
+
+
+def test_a_waveform_that_starts_on_the_level_has_no_crossing():
+    with pytest.raises(MeasurementError, match="never rises"):
+        ch.crossing([0.0, 1.0, 2.0], [0.5, 0.5, 1.0], 0.5, True)
+    assert ch.crossing([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], 0.5, True) == 1.0
+
+
+def test_crossing_after_start_skips_an_earlier_one():
+    time = np.linspace(0, 10, 1001)
+    volts = np.interp(time, [0, 1, 2, 6, 8], [0, 1, 0, 0, 1])
+    assert ch.crossing(time, volts, 0.5, True) == pytest.approx(0.5)
+    assert ch.crossing(time, volts, 0.5, True, start=3.0) == pytest.approx(7.0)
+
+
+def test_crossing_refuses_garbled_waveforms():
+    time, volts = ramp(2.0, 4.0, 0.0, 1.0)
+    broken = volts.copy()
+    broken[500] = np.nan
+    with pytest.raises(MeasurementError, match="finite"):
+        ch.crossing(time, broken, 0.5, True)
+    with pytest.raises(MeasurementError, match="does not increase"):
+        ch.crossing(time[::-1], volts, 0.5, True)
+    with pytest.raises(MeasurementError, match="equal length"):
+        ch.crossing(time[:-1], volts, 0.5, True)
+    with pytest.raises(MeasurementError, match="two or more"):
+        ch.crossing(time[:1], volts[:1], 0.5, True)
+
+
+def test_delay_between_two_ramps_in_both_orders():
+    time, trigger = ramp(2.0, 4.0, 1.046, 1.2)
+    _, target = ramp(3.0, 7.0, 1.2, 1.046)
+    assert ch.delay(time, trigger, 1.123, True, target, 1.123, False) == pytest.approx(2.0)
+    assert ch.delay(time, target, 1.123, False, trigger, 1.123, True) == pytest.approx(-2.0)
+
+
+def test_delay_raises_when_the_target_never_crosses():
+    time, trigger = ramp(2.0, 4.0, 1.046, 1.2)
+    _, target = ramp(3.0, 7.0, 1.2, 1.15)
+    with pytest.raises(MeasurementError):
+        ch.delay(time, trigger, 1.123, True, target, 1.123, False)
+
+
+def test_transition_of_rising_and_falling_ramps():
+    time, rising = ramp(1.0, 6.0, 1.0, 1.2)
+    _, falling = ramp(1.0, 6.0, 1.2, 1.0)
+    assert ch.transition(time, rising, 1.0, 1.2, True, 0.2, 0.8) == pytest.approx(3.0)
+    assert ch.transition(time, falling, 1.0, 1.2, False, 0.2, 0.8) == pytest.approx(3.0)
+
+
+def test_transition_refuses_a_flat_swing_and_bad_thresholds():
+    time, rising = ramp(1.0, 6.0, 1.0, 1.2)
+    with pytest.raises(MeasurementError, match="no height"):
+        ch.transition(time, rising, 1.2, 1.2, True, 0.2, 0.8)
+    with pytest.raises(MeasurementError, match="thresholds"):
+        ch.transition(time, rising, 1.0, 1.2, True, 0.8, 0.2)
+    with pytest.raises(MeasurementError, match="never rises"):
+        ch.transition(time, rising, 1.0, 1.3, True, 0.2, 0.8)
+
+
+# Swing, currents and picks
+
+def test_swing_of_a_settled_edge():
+    time, volts = ramp(1.0, 3.0, 1.046, 1.2)
+    assert ch.swing(time, volts, 8.0) == (pytest.approx(1.046), pytest.approx(1.2))
+
+
+def test_swing_just_inside_and_just_past_the_settling_limit():
+    time = np.linspace(0, 10, 1001)
+    height = 0.154
+    for share, settled in ((0.99 * ch.SETTLED_SHARE, True), (1.01 * ch.SETTLED_SHARE, False)):
+        volts = np.interp(time, [1, 3, 7.5, 10], [1.046, 1.2 - share * height, 1.2 - share * height, 1.2])
+        volts = np.where(time >= 10, 1.2, volts)
+        if settled:
+            ch.swing(time, volts, 7.5)
+        else:
+            with pytest.raises(MeasurementError, match="still moves"):
+                ch.swing(time, volts, 7.5)
+
+
+def test_swing_refuses_a_flat_waveform_and_a_check_outside_the_run():
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(MeasurementError, match="does not move"):
+        ch.swing(time, np.full(11, 1.2), 5.0)
+    with pytest.raises(MeasurementError, match="outside"):
+        ch.swing(time, np.linspace(1.0, 1.2, 11), 10.0)
+
+
+def test_mean_current_and_charge():
+    time = np.linspace(0, 1e-6, 101)
+    amperes = np.full(101, 10e-9)
+    assert ch.mean_current(time, amperes, 0.2e-6, 0.7e-6) == pytest.approx(10e-9)
+    pulse = amperes + np.interp(time, [0.4e-6, 0.5e-6, 0.6e-6], [0, 20e-9, 0])
+    assert ch.charge(time, pulse, 10e-9) == pytest.approx(2e-15)
+
+
+def test_mean_current_refuses_an_interval_outside_the_run():
+    time = np.linspace(0, 1e-6, 101)
+    amperes = np.full(101, 10e-9)
+    with pytest.raises(MeasurementError, match="outside"):
+        ch.mean_current(time, amperes, 0.5e-6, 1.0000001e-6)
+    with pytest.raises(MeasurementError, match="outside"):
+        ch.mean_current(time, amperes, 0.5e-6, 0.5e-6)
+
+
+def test_greatest_in_both_orders():
+    assert ch.greatest([1.0, -3.0]) == -3.0
+    assert ch.greatest([-3.0, 1.0]) == -3.0
+    assert ch.greatest([2.0, 3.0]) == 3.0
+    assert ch.greatest([3.0, 2.0]) == 3.0
+
+
+def test_greatest_refuses_nothing_and_garbage():
+    with pytest.raises(MeasurementError):
+        ch.greatest([])
+    with pytest.raises(MeasurementError):
+        ch.greatest([1.0, float("nan")])
+
+
+# Arithmetic and logic
+
+def test_arithmetic_on_corner_values():
+    names = {"vdd": 1.2, "vsw": 0.154}
+    assert ch.arithmetic("vdd - vsw", names) == pytest.approx(1.046)
+    assert ch.arithmetic("vdd - 0.9*vsw", names) == pytest.approx(1.0614)
+    assert ch.arithmetic(0.9383, names) == pytest.approx(0.9383)
+    assert ch.arithmetic("-(vsw) / 2", names) == pytest.approx(-0.077)
+
+
+def test_arithmetic_refuses_unknown_names_and_garbage():
+    names = {"vdd": 1.2}
+    for text in ("vdd - vsw", "vdd -", "abs(vdd)", "vdd ** 2", "vdd / 0", "'1.2'"):
+        with pytest.raises(CharacterisationError):
+            ch.arithmetic(text, names)
+
+
+def test_logic_of_the_differential_pair():
+    assert ch.logic_value("A ^ A_N", {"A": 1, "A_N": 0}) == 1
+    assert ch.logic_value("A ^ A_N", {"A": 1, "A_N": 1}) == 0
+    assert ch.logic_value("!A", {"A": 1}) == 0
+    assert ch.logic_value("!A & B | C", {"A": 0, "B": 1, "C": 0}) == 1
+    assert ch.logic_value("!(A | B)", {"A": 0, "B": 1}) == 0
+
+
+def test_logic_refuses_unknown_pins_and_garbage():
+    for function in ("A ^ B", "A +", "A == 1", "A + 1"):
+        with pytest.raises(CharacterisationError):
+            ch.logic_value(function, {"A": 1})
+
+
+# Configuration and netlists
+
+def test_configuration_with_its_included_corner():
+    config, corners, cells = load_cells()
+    assert [corner.name for corner in corners] == ["tt"]
+    assert corners[0].params == {"vsw": 0.154, "iref": 1e-8}
+    buffer, tap = cells
+    assert buffer.ports == ["A", "A_N", "Y", "Y_N", "VDD", "VSS", "VBN", "VBP"]
+    assert buffer.supplies(corners[0]) == {"VDD": 1.2, "VSS": 0.0, "VBN": 0.1235, "VBP": 0.9383}
+    assert tap.ports == ["VDD", "VSS", "VBN", "VBP"]
+    assert tap.supplies(corners[0]) == {"VDD": 1.2, "VSS": 0.0}
+
+
+def write_config(tmp_path, text):
+    (tmp_path / "tests/cases/char").mkdir(parents=True)
+    shutil.copy(CASES / "limits.toml", tmp_path / "tests/cases/char/limits.toml")
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+    return path
+
+
+def test_missing_configuration_corner_and_include_raise(tmp_path):
+    with pytest.raises(CharacterisationError, match="no configuration"):
+        ch.read_config(tmp_path / "absent.toml", tmp_path)
+    path = tmp_path / "lonely.toml"
+    path.write_text('include = "absent.toml"\n')
+    with pytest.raises(CharacterisationError, match="no configuration"):
+        ch.read_config(path, tmp_path)
+    path.write_text('[library]\ncells = ["scl_tap"]\n')
+    with pytest.raises(CharacterisationError, match="no \\[\\[corner\\]\\]"):
+        ch.corners(ch.read_config(path, tmp_path))
+
+
+def test_garbled_configuration_and_corner_raise(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[library\ncells = 1\n")
+    with pytest.raises(CharacterisationError, match="no TOML"):
+        ch.read_config(path, tmp_path)
+    for entry, message in (('name = "tt"\nprocess = "tt"\nvdd = 1.2', "lacks temp"),
+                           ('name = "tt"\nprocess = "nokit"\nvdd = 1.2\ntemp = 25', "process"),
+                           ('name = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\nparams = {vsw = "x"}', "not a number")):
+        path.write_text(f"[[corner]]\n{entry}\n")
+        with pytest.raises(CharacterisationError, match=message):
+            ch.corners(ch.read_config(path, tmp_path))
+
+
+def test_an_included_key_set_twice_raises(tmp_path):
+    path = write_config(tmp_path, 'include = "tests/cases/char/limits.toml"\nkind = "cells"\n')
+    with pytest.raises(CharacterisationError, match="kind a second time"):
+        ch.read_config(path, tmp_path)
+
+
+def test_missing_netlist_raises(tmp_path):
+    config = ch.read_config(CONFIG, ROOT)
+    with pytest.raises(CharacterisationError, match="no netlist"):
+        ch.cells(config, tmp_path)
+    (tmp_path / "scl_buf_1.spice").write_text("* no subcircuit here\n")
+    with pytest.raises(CharacterisationError, match="no .subckt scl_buf_1"):
+        ch.cells(config, tmp_path)
+
+
+def test_port_order_must_match_the_configuration(tmp_path):
+    config = ch.read_config(CONFIG, ROOT)
+    config["cell"][0]["ports"] = "A_N A Y Y_N VDD VSS VBN VBP"
+    with pytest.raises(CharacterisationError, match="has ports"):
+        ch.cells(config, CASES / "netlists")
+
+
+def test_missing_fixture_levels_legal_and_bias_raise():
+    for key, value, message in (("fixture", "", "no fixture"), ("legal", "", "no legal"),
+                                ("legal", "A & A_N", "not legal"), ("bias", {"VBN": "open"}, "signal ports"),
+                                ("levels", {"A": ["vdd - vsw", "vdd"]}, "no levels for A_N Y Y_N")):
+        config = ch.read_config(CONFIG, ROOT)
+        config["cell"][0][key] = value
+        with pytest.raises(CharacterisationError, match=message):
+            ch.cells(config, CASES / "netlists")
+
+
+def test_levels_with_high_not_above_low_raise():
+    config, corners, (buffer, _) = load_cells()
+    buffer.levels["A"] = ["vdd", "vdd"]
+    with pytest.raises(CharacterisationError, match="high not above low"):
+        buffer.level_pair("A", corners[0])
+    buffer.levels["A"] = ["vdd"]
+    with pytest.raises(CharacterisationError, match="must be"):
+        buffer.level_pair("A", corners[0])
+
+
+# Decks and waveform files
+
+def test_deck_runs_one_thread_with_straight_ramps(tmp_path):
+    _, corners, (buffer, _) = load_cells()
+    run = ch.Run(buffer, corners[0], 300e-9, 10e-15, tmp_path / "run", os.environ.get("PDK_ROOT", "/nokit"))
+    lead, stop = run.window()
+    assert run.ramp() == pytest.approx(500e-9)
+    assert stop - lead == pytest.approx(500e-9 + 12 * 0.154 * 15e-15 / 1e-8)
+    points = [float(word) for word in run.sources(*buffer.logic["states"])["A"].split()]
+    assert points[:6] == pytest.approx([0, 1.046, lead, 1.046, lead + 500e-9, 1.2])
+    if not Path(run.pdk_root, ch.KIT).is_dir():
+        pytest.fail("PDK_ROOT must hold the kit for the deck to name its models")
+    deck = run.deck()
+    assert "set num_threads=1" in deck and ".option seed=1" in deck
+    assert "mos_tt" in deck and "vsense_vdd vdd dut_vdd 0" in deck
+
+
+def test_read_waves_of_a_good_file():
+    waves = ch.read_waves(CASES / "waves" / "good.txt", ["v(a)", "i(va)"])
+    assert list(waves) == ["time", "v(a)", "i(va)"]
+    assert waves["v(a)"].tolist() == [1.0, 1.5, 2.0]
+
+
+def test_read_waves_refuses_garbled_and_missing_files():
+    for name, message in (("garbled.txt", "not a number"), ("short_row.txt", "another length"),
+                          ("nan.txt", "finite"), ("other_columns.txt", "were asked for"), ("absent.txt", "no waveform file")):
+        with pytest.raises(MeasurementError, match=message):
+            ch.read_waves(CASES / "waves" / name, ["v(a)", "i(va)"])
+
+
+# Measurement of a synthetic run
+
+def synthetic_waves(run, start, end, output_end=None):
+    """Waves of an ideal buffer: outputs follow the inputs 50 ns later with the same ramp"""
+    lead, stop = run.window()
+    time = np.linspace(0, stop, 4001)
+    waves = {"time": time}
+    ramp_end = lead + run.ramp()
+    for pin in ("A", "A_N"):
+        low, high = 1.046, 1.2
+        first, last = (high if state[pin] else low for state in (start, end))
+        waves[f"v({pin.lower()})"] = np.interp(time, [lead, ramp_end], [first, last])
+        waves[f"i(v{pin.lower()})"] = np.where((time > lead) & (time < ramp_end), -(last - first) * 3e-15 / run.ramp(), 0.0)
+    for pin, function in (("Y", "A"), ("Y_N", "!A")):
+        before, after = (ch.logic_value(function, state) for state in (start, end))
+        first, last = (1.1995 if level else 1.048 for level in (before, after))
+        if output_end is not None and pin == "Y":
+            last = output_end
+        waves[f"v({pin.lower()})"] = np.interp(time, [lead + 50e-9, ramp_end + 50e-9], [first, last])
+    for port, amperes in (("vdd", 10e-9), ("vss", -10e-9), ("vbn", 0.0), ("vbp", 0.0)):
+        waves[f"i(vsense_{port})"] = np.full_like(time, amperes)
+        waves[f"i(vbench_{port})"] = np.full_like(time, -amperes)
+    waves["v(vbn)"], waves["v(vbp)"] = np.full_like(time, 0.1235), np.full_like(time, 0.9383)
+    return waves
+
+
+def test_measure_edge_of_an_ideal_buffer(tmp_path):
+    _, corners, (buffer, _) = load_cells()
+    run = ch.Run(buffer, corners[0], 100e-9, 10e-15, tmp_path, "/nokit")
+    low, high = buffer.logic["states"]
+    result = ch.measure_edge(run, synthetic_waves(run, low, high), low, high)
+    rise, fall = result["arcs"]["Y", "A"], result["arcs"]["Y_N", "A"]
+    assert (rise["sense"], rise["edge"], fall["sense"], fall["edge"]) == ("positive_unate", "rise", "negative_unate", "fall")
+    assert rise["delay"] == pytest.approx(50e-9, rel=1e-3)
+    assert result["arcs"]["Y", "A_N"]["sense"] == "negative_unate"
+    assert rise["transition"] == pytest.approx(100e-9, rel=1e-3)
+    assert result["standing"]["VDD"]["cell"] == pytest.approx(10e-9)
+    assert result["energy"]["Y"]["value"] == pytest.approx(-10e-15 * 1.2 ** 2 / 2, rel=1e-6)
+    assert result["charge"]["A"] == pytest.approx(-0.154 * 3e-15, rel=1e-2)
+
+
+def test_measure_edge_refuses_an_output_short_of_its_level(tmp_path):
+    _, corners, (buffer, _) = load_cells()
+    run = ch.Run(buffer, corners[0], 100e-9, 10e-15, tmp_path, "/nokit")
+    low, high = buffer.logic["states"]
+    lowest_one = 1.2 - 0.1 * 0.154
+    ch.measure_edge(run, synthetic_waves(run, low, high, output_end=lowest_one + 1e-6), low, high)
+    with pytest.raises(MeasurementError, match="settles at"):
+        ch.measure_edge(run, synthetic_waves(run, low, high, output_end=lowest_one - 1e-6), low, high)
+
+
+def test_measure_edge_refuses_a_truncated_run(tmp_path):
+    _, corners, (buffer, _) = load_cells()
+    run = ch.Run(buffer, corners[0], 100e-9, 10e-15, tmp_path, "/nokit")
+    low, high = buffer.logic["states"]
+    waves = {name: values[:-100] for name, values in synthetic_waves(run, low, high).items()}
+    with pytest.raises(MeasurementError, match="ends at"):
+        ch.measure_edge(run, waves, low, high)
+
+
+def test_tables_refuse_a_missing_run():
+    _, corners, (buffer, _) = load_cells()
+    with pytest.raises(CharacterisationError, match="no run"):
+        ch.tables(buffer, corners[0], [], [10.0], [1.0])
+
+
+# Whole runs with ngspice
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not Path(root, ch.KIT).is_dir():
+        pytest.fail(f"PDK_ROOT ({root}) must hold {ch.KIT} for the ngspice tests")
+    return root
+
+
+def test_ngspice_failure_raises(tmp_path):
+    root = kit_root()
+    with pytest.raises(CharacterisationError, match="ngspice failed"):
+        ch.run_ngspice(tmp_path / "run", "broken deck\nx1 a b nokit_device\n.tran 1n 10n\n.end\n", ["up.txt"], root)
+    assert (tmp_path / "run" / ".spiceinit").is_file()
+
+
+def test_small_characterisation_writes_records(tmp_path, monkeypatch):
+    root = kit_root()
+    print("characterising scl_buf_1 at tt on a 2 by 2 grid")
+    monkeypatch.chdir(ROOT)
+    ch.characterise(CONFIG, CASES / "netlists", tmp_path, 2, root, slews=(10.0, 300.0), loads=(1.0, 10.0))
+    record = json.loads((tmp_path / "tt" / "scl_buf_1.json").read_text())
+    assert record["slew_index_ns"] == [10.0, 300.0] and record["load_index_ff"] == [1.0, 10.0]
+    arcs = {(arc["related_pin"], arc["pin"]): arc for arc in record["arcs"]}
+    assert arcs["A", "Y"]["timing_sense"] == "positive_unate" and arcs["A_N", "Y"]["timing_sense"] == "negative_unate"
+    delays = np.array(arcs["A", "Y"]["cell_rise"])
+    assert (delays[:, 1] > delays[:, 0]).all()
+    assert 50 < delays[1, 1] < 300
+    assert 1 < record["capacitance_ff"]["A"] < 10
+    assert 10 < record["leakage_nw"]["A&!A_N"] < 14
+    assert sorted(record["internal_energy_fj"]["Y"]) == ["fall", "rise"]
+    assert (tmp_path / "tt" / "scl_buf_1" / "s1_l1" / ".spiceinit").is_file()
+    tap = json.loads((tmp_path / "tt" / "scl_tap.json").read_text())
+    assert "arcs" not in tap and tap["bias"] == {"VBN": "open", "VBP": "open"}
+
+
+def test_command_fails_with_a_message_when_a_netlist_is_missing(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    code = ch.main(["--config", str(CONFIG), "--netlist-dir", str(tmp_path), "--out", str(tmp_path / "out"), "--jobs", "1"])
+    assert code == 1
+    assert "no netlist" in capsys.readouterr().err

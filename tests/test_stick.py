@@ -1,0 +1,268 @@
+# Stick compiler and cell layouts
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from scl import build, stick, tech
+from scl.cells import CELLS, buf_1, tap
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return tech.load_rules()
+
+
+@pytest.fixture(scope="module")
+def layers():
+    return tech.load_layers()
+
+
+def compile_buf(rules, layers, **params):
+    layout = build.make_layout()
+    return stick.Compiler(rules, layers).compile(buf_1.build(rules, **params), layout), layout
+
+
+def region(layout, cell, layers, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layers[name])))
+
+
+# Rule table and layer map
+
+def test_rules_read_by_name(rules):
+    print("rules: NW_b1, M1_e, LU_b from the kit's table")
+    assert rules.NW_b1 == 1.8
+    assert rules["M1_e"] == 0.22
+    assert rules.LU_b == 20.0
+
+
+def test_unknown_rule_fails(rules):
+    with pytest.raises(tech.TechError, match="NW_zz"):
+        rules.NW_zz
+
+
+def test_rule_without_number_fails(rules):
+    with pytest.raises(tech.TechError, match="LBE_h"):
+        rules.LBE_h
+
+
+def test_missing_rule_table_fails(tmp_path):
+    with pytest.raises(tech.TechError, match="missing"):
+        tech.load_rules(tmp_path / "none.json")
+
+
+def test_garbled_rule_table_fails(tmp_path):
+    path = tmp_path / "rules.json"
+    path.write_text('{"drc_rules": ')
+    with pytest.raises(tech.TechError, match="garbled"):
+        tech.load_rules(path)
+
+
+def test_garbled_layer_map_fails(tmp_path):
+    path = tmp_path / "map.lyp"
+    path.write_text("<name>Activ.drawing</name>\n<source>one/zero</source>")
+    with pytest.raises(tech.TechError, match="unreadable"):
+        tech.load_layers(path)
+
+
+def test_empty_layer_map_fails(tmp_path):
+    path = tmp_path / "map.lyp"
+    path.write_text("<layer-properties/>")
+    with pytest.raises(tech.TechError, match="names no layer"):
+        tech.load_layers(path)
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(tech.TechError, match="no ihp-sg13g2 kit"):
+        tech.load_rules()
+
+
+def test_layers_come_from_the_kit(layers):
+    assert tech.layer(layers, "Activ.drawing") == (1, 0)
+    with pytest.raises(tech.TechError):
+        tech.layer(layers, "Nokit.drawing")
+
+
+# Refusals of the compiler, each just past its limit
+
+def test_gate_length_at_and_past_gat_a(rules):
+    print("stick: a gate at Gat.a passes, 5 nm under fails")
+    compiler = stick.Compiler(rules, {})
+    compiler.place_strip(stick.Strip("nmos", 0.4, 1.4, 1.0, ["VSS", stick.Gate("VBN", rules.Gat_a), "TAIL"]))
+    short = round(rules.Gat_a - 0.005, 3)
+    with pytest.raises(stick.StickError, match=r"^Gat\.a"):
+        compiler.place_strip(stick.Strip("nmos", 0.4, 1.4, 1.0, ["VSS", stick.Gate("VBN", short), "TAIL"]))
+
+
+def test_cell_refuses_a_short_pair_gate(rules, layers):
+    with pytest.raises(stick.StickError, match=r"^Gat\.a"):
+        compile_buf(rules, layers, l_pair=round(rules.Gat_a - 0.005, 3))
+
+
+def test_cell_refuses_pins_that_collide(rules, layers):
+    print("stick: a pair gate at Gat.a squeezes the pins together, which M1.b refuses")
+    with pytest.raises(stick.StickError, match=r"^M1\.b"):
+        compile_buf(rules, layers, l_pair=rules.Gat_a)
+
+
+def test_off_grid_size_fails(rules, layers):
+    with pytest.raises(stick.StickError, match=r"^grid"):
+        compile_buf(rules, layers, l_tail=2.002)
+
+
+def test_strip_too_narrow_for_a_contact(rules):
+    compiler = stick.Compiler(rules, {})
+    fits = round(rules.Cnt_a + 2 * rules.Cnt_c, 3)
+    compiler.place_strip(stick.Strip("nmos", 0.4, 1.4, fits, ["VSS", stick.Gate("VBN", 1.0), "TAIL"]))
+    with pytest.raises(stick.StickError, match=r"^Cnt\.c"):
+        compiler.place_strip(stick.Strip("nmos", 0.4, 1.4, round(fits - 0.005, 3),
+                                         ["VSS", stick.Gate("VBN", 1.0), "TAIL"]))
+
+
+def test_load_too_wide_for_the_island(rules, layers):
+    print("stick: a load wider than the island allows breaks NW.d against the pair")
+    with pytest.raises(stick.StickError, match=r"^NW\.d"):
+        compile_buf(rules, layers, w_load=1.2)
+
+
+def test_pair_too_wide_reaches_the_island(rules, layers):
+    with pytest.raises(stick.StickError, match=r"^NW\.d"):
+        compile_buf(rules, layers, w_pair=1.3)
+
+
+def test_island_near_the_edge_fails(rules, layers):
+    diagram = buf_1.build(rules)
+    net, (x0, y0, x1, y1) = diagram.islands[0]
+    diagram.islands[0] = (net, (round(x0 - 0.005, 3), y0, x1, y1))
+    with pytest.raises(stick.StickError, match=r"^NW\.b1"):
+        stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+
+
+def test_islands_of_two_nets_too_close_fail(rules, layers):
+    diagram = buf_1.build(rules)
+    (net_a, a), (net_b, b) = diagram.islands
+    gap = b[0] - a[2]
+    shift = round(gap - rules.NW_b1 + 0.005, 3)
+    diagram.islands[1] = (net_b, (round(b[0] - shift, 3), b[1], b[2], b[3]))
+    with pytest.raises(stick.StickError, match=r"^NW\.b1"):
+        stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+
+
+def test_short_between_nets_fails(rules, layers):
+    diagram = buf_1.build(rules)
+    net, box = diagram.pins[0]
+    diagram.wire("VDD", box)
+    with pytest.raises(stick.StickError, match="short"):
+        stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+
+
+def test_pin_off_the_tracks_fails(rules, layers):
+    diagram = buf_1.build(rules)
+    diagram.pins = [("A", (0.30, 1.0, 0.46, 1.5))]
+    with pytest.raises(stick.StickError, match=r"V1\.c: pin A"):
+        stick.Compiler(rules, layers).check_pin_access(diagram)
+
+
+def test_strip_ending_on_a_gate_fails(rules):
+    bad = stick.Strip("nmos", 0.4, 1.4, 1.0, ["VSS", stick.Gate("VBN", 1.0)])
+    with pytest.raises(stick.StickError, match=r"Act\.c"):
+        stick.Compiler(rules, {}).place_strip(bad)
+
+
+def test_unknown_strip_kind_fails():
+    with pytest.raises(stick.StickError, match="neither"):
+        stick.Strip("nokind", 0, 0, 1.0, ["A"])
+
+
+def test_tap_narrower_than_two_sites_fails(rules):
+    with pytest.raises(stick.StickError, match=r"pSD\.b"):
+        tap.build(rules, sites=1)
+
+
+# The signed-off cells
+
+def test_buf_geometry(rules, layers):
+    cell, layout = compile_buf(rules, layers)
+    box = region(layout, cell, layers, "prBoundary.boundary").bbox()
+    print(f"stick: scl_buf_1 is {box.width() / 1000} by {box.height() / 1000} um")
+    assert box.height() == round(tech.ROW_HEIGHT * 1000)
+    assert box.width() % round(tech.SITE_WIDTH * 1000) == 0
+    islands = region(layout, cell, layers, "NWell.drawing").merged()
+    assert islands.count() == 2
+    for island in islands.each():
+        b = island.bbox()
+        assert min(b.left, b.bottom, box.right - b.right, box.top - b.top) >= rules.NW_b1 / 2 * 1000
+
+
+def test_every_port_is_labelled(rules, layers):
+    for name, module in CELLS.items():
+        layout = build.build_cell(name, rules, layers)
+        cell = layout.top_cell()
+        texts = {shape.text.string for shape in
+                 cell.shapes(layout.layer(*layers["Metal1.text"])).each() if shape.is_text()}
+        assert texts == set(module.PORTS), name
+
+
+def test_batch_build_is_deterministic(rules, layers, tmp_path):
+    first = build.build_cell("scl_buf_1", rules, layers)
+    second = build.build_cell("scl_buf_1", rules, layers)
+    for index in first.layer_indexes():
+        info = first.get_info(index)
+        a = db.Region(first.top_cell().begin_shapes_rec(index))
+        b = db.Region(second.top_cell().begin_shapes_rec(second.layer(info)))
+        assert (a ^ b).is_empty(), str(info)
+
+
+# The PCell library in KLayout
+
+PCELL_SCRIPT = """
+import pya, sys
+lib = pya.Library.library_by_name("SG13G2_SCL")
+if lib is None:
+    print("no library"); sys.exit(3)
+ly = pya.Layout(); ly.dbu = 0.001
+cell = ly.create_cell("scl_buf_1", "SG13G2_SCL", {})
+top = ly.create_cell("placed")
+top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
+top.flatten(True)
+ly.write(OUT)
+bad = ly.create_cell("scl_buf_1", "SG13G2_SCL", {"l_pair": 0.125})
+print("names", " ".join(lib.layout().pcell_names()))
+print("cells", " ".join(c.name for c in ly.each_cell()))
+print("bad shapes", sum(bad.shapes(i).size() for i in ly.layer_indexes()))
+"""
+
+
+def test_pcell_library_matches_batch_build(tmp_path, rules, layers):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    out = tmp_path / "pcell.gds"
+    script = tmp_path / "pcell.py"
+    script.write_text(f"OUT = {str(out)!r}\n" + PCELL_SCRIPT)
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = f"{tech.kit_root()}/libs.tech/klayout:{ROOT}/klayout"
+    env["HOME"] = str(tmp_path)
+    run = subprocess.run([klayout, "-zz", "-r", str(script)], env=env, capture_output=True, text=True,
+                         timeout=120)
+    print(run.stdout)
+    assert run.returncode == 0, run.stderr
+    assert "names scl_buf_1 scl_tap" in run.stdout
+    assert "bad shapes 0" in run.stdout
+    assert "Gat.a" in run.stdout + run.stderr
+    placed = db.Layout()
+    placed.read(str(out))
+    batch = build.build_cell("scl_buf_1", rules, layers)
+    top = placed.cell("placed")
+    for index in batch.layer_indexes():
+        info = batch.get_info(index)
+        a = db.Region(batch.top_cell().begin_shapes_rec(index))
+        b = db.Region(top.begin_shapes_rec(placed.layer(info)))
+        assert (a ^ b).is_empty(), f"PCell and batch differ on {info}"

@@ -1,0 +1,61 @@
+# Datasheet benches
+
+The benches measure scl_buf_1 for the rows of its datasheet. Each bench is a plain ngspice deck that signoff runs at each corner. The deck instantiates scl_buf_1 by name, feeds it from `{vdd}`, holds it under the ideal replica-bias fixture and prints its figures as `name = number`. Signoff supplies the device models, the temperature, the corner parameters (`vdd`, `vsw` and `iref`) and the cell itself, extracted or from the CDL. The decks therefore hold no `.lib`, `.temp` or default for a corner parameter, and a corner that lacks a parameter stops the run with an ngspice error.
+
+Both decks drive A and A_N differentially between VDD - vsw and VDD with 10 ns edges, and load Y and Y_N with 10 fF each to VSS. The fixture lines are the text of the `fixture` key of scl_buf_1 in signoff/sg13g2_scl.toml, and tests/test_benches.py fails if a deck's copy differs from it.
+
+You run a bench at one corner with
+
+    signoff sim signoff/sg13g2_scl.toml scl_buf_1_edges --corner tt
+
+and add `--schematic` to simulate the CDL instead of the extracted netlist.
+
+## scl_buf_1_edges
+
+A rises at `hold` (5 us) and falls at twice `hold`, and the run ends at three times `hold`. The levels and currents are read just before each input edge, when Y has settled for a whole `hold`. The cell's VDD port is fed through the zero-volt source Vcell, which feeds nothing else, so the supply current leaves out the two replica branches of the fixture, which draw 2 x iref from the same VDD. U_T comes from a behavioural source that reads ngspice's `temper`, so it follows the temperature that signoff sets.
+
+| figure | unit | meaning |
+|---|---|---|
+| swing_ut | U_T | static swing at Y (settled high level minus settled low level) divided by kT/q at the simulated temperature |
+| swing_mv | mV | the same swing in millivolts |
+| idd_na | nA | current through Vcell, the greater of the two static states |
+| delay_rise_ns | ns | from A rising through VDD - vsw/2 to Y rising through the middle of its measured levels |
+| delay_fall_ns | ns | from A falling through VDD - vsw/2 to Y falling through the middle of its measured levels |
+| delay_ns | ns | the greater of delay_rise_ns and delay_fall_ns |
+| drift_mv | mV | change of the high level over the second half of its `hold`, plus change of the low level against the operating point |
+
+The deck prints `Error: Y has not settled` when drift_mv exceeds `drift_limit`. Signoff then voids the run, so no figure of that run is judged.
+
+| parameter | default | use |
+|---|---|---|
+| cload | 10f | load on each output |
+| edge | 10n | rise and fall time of the inputs |
+| hold | 5u | time in each input state |
+| drift_limit | 1m | largest drift of the levels, in volts |
+
+## scl_buf_1_rate
+
+The inputs carry a square wave of frequency `rate`, so the data rate of the alternating pattern is twice that frequency. A rate passes when Y, read just before the last falling and the last rising input edge of a 10-period run, spans at least 90% of the static swing. Y is read there and not as a peak-to-peak value, because each input edge kicks Y through the gate-drain capacitance of the input pair and a peak-to-peak reading would pass rates that fail. The static swing is v(Y_N) - v(Y) at the operating point, where the two halves of the cell stand in opposite states.
+
+The search is bounded by count. It tries `rate_low` and then `rate_high`, and then halves the bracket `steps` times in logarithmic steps, so each run has `steps` + 2 transients. The figure is the highest rate that passed, and the true limit lies below it by at most a factor of (rate_high/rate_low)^(1/2^steps), which is 1.8% for the defaults.
+
+| figure | unit | meaning |
+|---|---|---|
+| fmax_mhz | MHz | highest square-wave frequency at which Y still reaches 90% of its static swing, 10 fF on each output |
+
+When Y misses 90% at `rate_low`, or still reaches it at `rate_high`, the deck prints an `Error:` line and no fmax_mhz. Signoff voids such a run, and you widen the bracket.
+
+| parameter | default | use |
+|---|---|---|
+| cload | 10f | load on each output |
+| edge | 10n | rise and fall time of the inputs, to be kept below a quarter of the shortest period |
+| periods | 10 | periods simulated at each rate |
+| rate_low | 100k | low end of the bracket, in Hz |
+| rate_high | 10meg | high end of the bracket, in Hz |
+| steps | 8 | halvings of the bracket |
+
+## Running a deck without signoff
+
+The tests run each deck in ngspice on the CDL with a wrapper that stands in for signoff. The wrapper replaces the title, loads `.lib cornerMOSlv.lib mos_tt` (or `mos_ss`) and `.temp`, includes the CDL with its kit devices called as subcircuits, and appends the corner's `.param` lines after the deck. A later `.param` wins in ngspice, so the same lines can override any default above, as `signoff sim --at hold=1e-6` does. Keep the `.lib` line in the wrapper, because signoff refuses a deck with a `.lib` of its own.
+
+tests/test_handcalc.py runs scl_buf_1_edges at 100 fF and 1 pF on both corners and compares the rise and the fall delay with the single-pole estimate ln 2 x V_SW x C_L / I_SS, which must hold within a factor of 1.4.
