@@ -15,6 +15,7 @@ CONFIG = ROOT / "signoff" / "sg13g2_scl.toml"
 CDL = ROOT / "cdl" / "scl_buf_1.cdl"
 EDGES = ROOT / "benches" / "scl_buf_1_edges.sp"
 RATE = ROOT / "benches" / "scl_buf_1_rate.sp"
+OFFSET = ROOT / "benches" / "scl_buf_1_offset.sp"
 EDGE_FIGURES = ["drift_mv", "swing_mv", "swing_ut", "idd_na", "delay_rise_ns", "delay_fall_ns", "delay_ns"]
 BOLTZMANN_PER_CHARGE = 8.617333262e-5
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -133,17 +134,17 @@ def printed_count(log, name):
 
 
 def test_figures_reads_a_clean_log():
-    print("reading printed.log")
-    got = figures((CASES / "printed.log").read_text(), ["swing_ut", "delay_ns", "drift_mv", "rise_s"])
+    print("reading printed.out")
+    got = figures((CASES / "printed.out").read_text(), ["swing_ut", "delay_ns", "drift_mv", "rise_s"])
     assert got == {"swing_ut": 5.896099, "delay_ns": 163.2171, "drift_mv": 0.0, "rise_s": 1.288694e-07}
 
 
 @pytest.mark.parametrize("case, message", [
-    ("garbled.log", "not a number"),
-    ("nan.log", "not finite"),
-    ("twice.log", "printed 2 times"),
-    ("failed_measure.log", "failed!"),
-    ("search_error.log", "rate_low"),
+    ("garbled.out", "not a number"),
+    ("nan.out", "not finite"),
+    ("twice.out", "printed 2 times"),
+    ("failed_measure.out", "failed!"),
+    ("search_error.out", "rate_low"),
 ])
 def test_figures_refuses_a_bad_log(case, message):
     print(f"reading {case}")
@@ -153,7 +154,7 @@ def test_figures_refuses_a_bad_log(case, message):
 
 def test_figures_refuses_a_missing_figure():
     with pytest.raises(BenchError, match="fmax_mhz was printed 0 times"):
-        figures((CASES / "printed.log").read_text(), ["delay_ns", "fmax_mhz"])
+        figures((CASES / "printed.out").read_text(), ["delay_ns", "fmax_mhz"])
 
 
 def test_corner_is_read_through_the_include():
@@ -189,7 +190,7 @@ def test_ngspice_cell_refuses_a_cdl_without_the_buffer():
 
 def test_decks_carry_the_configured_fixture():
     fixture = circuit_lines(fixture_text())
-    for deck in (EDGES, RATE):
+    for deck in (EDGES, RATE, OFFSET):
         print(f"comparing the fixture of {deck.name}")
         lines = circuit_lines(deck.read_text())
         assert fixture and fixture[0] in lines, f"{deck.name} lacks the fixture"

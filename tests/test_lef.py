@@ -368,7 +368,7 @@ def test_missing_cell(tmp_path):
 def test_garbled_gds():
     print("checking that a garbled GDS fails")
     with pytest.raises(lef.LefError, match="cannot read"):
-        lef.write_macro(CASES / "garbled.gds", "scl_buf_1")
+        lef.write_macro(CASES / "garbled_stream.bin", "scl_buf_1")
 
 
 def test_missing_gds(tmp_path):
