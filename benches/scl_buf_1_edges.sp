@@ -7,16 +7,16 @@ scl_buf_1 swing, supply current and delay at 10 fF
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vfx_dd fx_dd VSS {vdd}
-Ifx_ref fx_dd fx_x {iref}
-Xfx_i1 fx_x VDD fx_t1 VSS sg13_lv_nmos w=1u l=1u
-Xfx_t1 fx_t1 VBN VSS VSS sg13_lv_nmos w=1u l=2u
+Ifx_ref fx_dd fx_x {4*iref}
+Xfx_i1 fx_x VDD fx_t1 VSS sg13_lv_nmos w=1u l=1u m=4
+Xfx_t1 fx_t1 VBN VSS VSS sg13_lv_nmos w=2u l=4u m=4
 Bfx_ref fx_ref VSS V = v(VDD) - {vsw}
 Gfx_n VSS VBN fx_x fx_ref 1n
 Cfx_n VBN VSS 10p
 Rfx_n VBN VSS 1T
-Xfx_l fx_r VBP fx_dd fx_r sg13_lv_pmos w=0.5u l=1u
-Xfx_i2 fx_r VDD fx_t2 VSS sg13_lv_nmos w=1u l=1u
-Xfx_t2 fx_t2 VBN VSS VSS sg13_lv_nmos w=1u l=2u
+Xfx_l fx_r VBP fx_dd fx_r sg13_lv_pmos w=1u l=2u m=4
+Xfx_i2 fx_r VDD fx_t2 VSS sg13_lv_nmos w=1u l=1u m=4
+Xfx_t2 fx_t2 VBN VSS VSS sg13_lv_nmos w=2u l=4u m=4
 Gfx_p VSS VBP fx_r fx_ref 1n
 Cfx_p VBP VSS 10p
 Rfx_p VBP VSS 1T
@@ -53,6 +53,7 @@ meas tran y_low find v(Y) at=$&at_low
 meas tran idd_high find i(Vcell) at=$&at_high
 meas tran idd_low find i(Vcell) at=$&at_low
 meas tran u_t find v(thermal) at=$&at_low
+meas tran vbn find v(VBN) at=$&at_low
 
 * Refuse unsettled levels
 let drift = abs(y_low - y_low_start) + abs(y_high - y_high_early)
@@ -73,6 +74,7 @@ let idd_na = 1e9*((idd_high + idd_low)/2 + abs(idd_high - idd_low)/2)
 let delay_rise_ns = 1e9*rise_s
 let delay_fall_ns = 1e9*fall_s
 let delay_ns = (delay_rise_ns + delay_fall_ns)/2 + abs(delay_rise_ns - delay_fall_ns)/2
-print drift_mv swing_mv swing_ut idd_na delay_rise_ns delay_fall_ns delay_ns
+let vbn_mv = 1e3*vbn
+print drift_mv swing_mv swing_ut idd_na delay_rise_ns delay_fall_ns delay_ns vbn_mv
 .endc
 .end

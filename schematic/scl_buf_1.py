@@ -22,12 +22,12 @@ class scl_buf_1:
     TAIL = h.Signal()
 
     # Tail source
-    MT = LV_NMOS(IhpMosParams(w=1 * µ, l=2 * µ))(d=TAIL, g=VBN, s=VSS, b=VSS)
+    MT = LV_NMOS(IhpMosParams(w=2 * µ, l=4 * µ))(d=TAIL, g=VBN, s=VSS, b=VSS)
 
     # Input pair
     M1 = LV_NMOS(IhpMosParams(w=1 * µ, l=1 * µ))(d=Y_N, g=A, s=TAIL, b=VSS)
     M2 = LV_NMOS(IhpMosParams(w=1 * µ, l=1 * µ))(d=Y, g=A_N, s=TAIL, b=VSS)
 
     # Loads, each bulk tied to its own drain
-    ML1 = LV_PMOS(IhpMosParams(w=0.5 * µ, l=1 * µ))(d=Y, g=VBP, s=VDD, b=Y)
-    ML2 = LV_PMOS(IhpMosParams(w=0.5 * µ, l=1 * µ))(d=Y_N, g=VBP, s=VDD, b=Y_N)
+    ML1 = LV_PMOS(IhpMosParams(w=1 * µ, l=2 * µ))(d=Y, g=VBP, s=VDD, b=Y)
+    ML2 = LV_PMOS(IhpMosParams(w=1 * µ, l=2 * µ))(d=Y_N, g=VBP, s=VDD, b=Y_N)

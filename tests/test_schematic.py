@@ -22,11 +22,11 @@ PORTS = {
 # Devices as kind, nets (d g s b), W and L in um
 DEVICES = {
     "scl_buf_1": {
-        "MT": ("sg13_lv_nmos", ("TAIL", "VBN", "VSS", "VSS"), 1.0, 2.0),
+        "MT": ("sg13_lv_nmos", ("TAIL", "VBN", "VSS", "VSS"), 2.0, 4.0),
         "M1": ("sg13_lv_nmos", ("Y_N", "A", "TAIL", "VSS"), 1.0, 1.0),
         "M2": ("sg13_lv_nmos", ("Y", "A_N", "TAIL", "VSS"), 1.0, 1.0),
-        "ML1": ("sg13_lv_pmos", ("Y", "VBP", "VDD", "Y"), 0.5, 1.0),
-        "ML2": ("sg13_lv_pmos", ("Y_N", "VBP", "VDD", "Y_N"), 0.5, 1.0),
+        "ML1": ("sg13_lv_pmos", ("Y", "VBP", "VDD", "Y"), 1.0, 2.0),
+        "ML2": ("sg13_lv_pmos", ("Y_N", "VBP", "VDD", "Y_N"), 1.0, 2.0),
     },
     "scl_tap": {},
 }

@@ -21,10 +21,10 @@ module scl_buf_1 (
     assign Y = A;
     assign Y_N = ~A;
     specify
-        (A => Y) = (127226, 179876);
-        (A_N => Y) = (127226, 179876);
-        (A => Y_N) = (127274, 179290);
-        (A_N => Y_N) = (127274, 179290);
+        (A => Y) = (169851, 221864);
+        (A_N => Y) = (169851, 221864);
+        (A => Y_N) = (166197, 217275);
+        (A_N => Y_N) = (166197, 217275);
     endspecify
 endmodule
 `endcelldefine

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 DBU = 0.001
-ROW_HEIGHT = 5.04
+ROW_HEIGHT = 6.30
 SITE_WIDTH = 0.48
 
 

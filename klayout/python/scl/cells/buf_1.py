@@ -7,9 +7,9 @@ from .rails import BIAS_OFFSET, ISLAND_MARGIN, add_rails, nearest_track, snap
 
 PORTS = ["A", "A_N", "Y", "Y_N", "VDD", "VSS", "VBN", "VBP"]
 DEFAULTS = {
-    "w_tail": 1.0, "l_tail": 2.0,
+    "w_tail": 2.0, "l_tail": 4.0,
     "w_pair": 1.0, "l_pair": 1.0,
-    "w_load": 0.5, "l_load": 1.0,
+    "w_load": 1.0, "l_load": 2.0,
 }
 
 NMOS_BOTTOM = 1.35
@@ -17,7 +17,7 @@ TAIL_WIRE = (0.95, 1.15)
 PIN_HALF = 0.15
 
 
-def build(rules, w_tail=1.0, l_tail=2.0, w_pair=1.0, l_pair=1.0, w_load=0.5, l_load=1.0,
+def build(rules, w_tail=2.0, l_tail=4.0, w_pair=1.0, l_pair=1.0, w_load=1.0, l_load=2.0,
           name="scl_buf_1"):
     r = rules
     height = tech.ROW_HEIGHT

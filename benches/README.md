@@ -22,6 +22,7 @@ A rises at `hold` (5 us) and falls at twice `hold`, and the run ends at three ti
 | delay_rise_ns | ns | from A rising through VDD - vsw/2 to Y rising through the middle of its measured levels |
 | delay_fall_ns | ns | from A falling through VDD - vsw/2 to Y falling through the middle of its measured levels |
 | delay_ns | ns | the greater of delay_rise_ns and delay_fall_ns |
+| vbn_mv | mV | the tail bias VBN that the fixture sets, which a real replica bias can make only at or above VSS |
 | drift_mv | mV | change of the high level over the second half of its `hold`, plus change of the low level against the operating point |
 
 The deck prints `Error: Y has not settled` when drift_mv exceeds `drift_limit`. Signoff then voids the run, so no figure of that run is judged.
