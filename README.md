@@ -52,19 +52,19 @@ the PCells and the batch build.
 
 | decision | value | reason |
 |---|---|---|
-| site | scl_site, 0.48 um wide, 5.04 um high | the kit's Metal2 pitch, so the kit's vertical tracks serve |
-| row height | 5.04 um (12 Metal1 tracks of 0.42 um) | from the bottom: VSS rail, VBN rail, one band of NMOS strips (1.35 to 2.35 um), one row of NWell islands (2.92 to 4.04 um), VBP rail, VDD rail |
+| site | scl_site, 0.48 um wide, 6.30 um high | the kit's Metal2 pitch, so the kit's vertical tracks serve |
+| row height | 6.30 um (15 Metal1 tracks of 0.42 um) | from the bottom: VSS rail, VBN rail, one band of NMOS strips (1.35 to 3.35 um), one row of NWell islands (3.68 to 5.30 um), VBP rail, VDD rail. The plan's 5.04 um held the first sizing, but mismatch needs a 2u/4u tail and 1u/2u loads (see the document "Second review cases", case 1), and a 2 um tail below islands for 1 um loads needs at least 6.18 um, so the row grows to the next whole track |
 | supply rails | Metal1, 0.62 um, centred on the row edges | rows flip and share rails. The plan's 0.44 um was widened, because VSS and VDD reach the tail and load sources through a Metal2 jumper across the bias rail, and a Via1 on the rail whose Metal2 keeps half of M2.b (0.105 um) inside the cell needs 0.31 um of rail inside the cell |
 | bias rails | Metal1, 0.20 um, VBN centred 0.63 um above VSS, VBP centred 0.63 um below VDD | 0.22 um (M1.e) from the wide supply rails. The tail and load gates take their contacts inside the rail, so no wire leaves it |
-| NWell islands | one island for each load, 2.795 by 1.12 um in scl_buf_1, tied to that load's drain by an ntap inside it | bulk tied to drain. Islands keep 0.9 um (half of NW.b1) from every cell edge, so any two cells abut in any flip, and 2.21 um from each other |
+| NWell islands | one island for each load, 3.795 by 1.62 um in scl_buf_1, tied to that load's drain by an ntap inside it | bulk tied to drain. Islands keep at least 0.9 um (half of NW.b1) from every cell edge, so any two cells abut in any flip, and 2.13 um from each other |
 | supply crossings | three Metal2 jumpers in scl_buf_1 (one for VSS, one for each load's VDD), under OBS in the LEF | Metal1 cannot cross the bias rails. Each jumper keeps 0.105 um from the row edge |
 | pins | Metal1, each signal pin holding a Via1 on a Metal2 track (x = 0.24 + k·0.48 um) | the compiler refuses a pin with no such place |
 | substrate ties | none in the logic cells. scl_tap carries a pSD tie centred on the VSS rail, symmetric about the row edge | flipped rows merge the ties of aligned tap columns |
-| tap spacing | tap columns aligned across all rows, 81 sites (38.88 um) apart, the first column within 20 um of each row end | LU.b (20 um from any N+Activ to a pSD tie) is measured in the plane. 38.88 um is the largest site multiple under 40 um minus the tap width (0.96 um). The NMOS band lies at most 2.35 um above the tap's rail, so the farthest N+Activ is about 19.3 um from a tie |
+| tap spacing | tap columns aligned across all rows, 81 sites (38.88 um) apart, the first column within 20 um of each row end | LU.b (20 um from any N+Activ to a pSD tie) is measured in the plane. 38.88 um is the largest site multiple under 40 um minus the tap width (0.96 um). The NMOS band lies at most 3.35 um above the tap's rail, so the farthest N+Activ is about 19.4 um from a tie |
 
-scl_buf_1 is 20 sites wide, 9.60 by 5.04 um, so 48.38 um². That is 6.7 times the kit's sg13g2_buf_1 (7.26 um²). The
-width comes from the two islands, each with its own tie, which must keep NW.b1 from each other and from any
-neighbour's islands. scl_tap is 2 sites wide (4.84 um²).
+scl_buf_1 is 24 sites wide, 11.52 by 6.30 um, so 72.58 um². That is 10.0 times the kit's sg13g2_buf_1 (7.26 um²).
+The width comes from the two islands, each with its own tie, which must keep NW.b1 from each other and from any
+neighbour's islands, and the height from the tail that mismatch needs. scl_tap is 2 sites wide (6.05 um²).
 
 ## Datasheet
 
@@ -96,6 +96,17 @@ liberty, arcs, spec, rebuilt, goals and faults. Logic, arcs, the characterisatio
 the cell under the same ideal replica-bias fixture, the `fixture` text of scl_buf_1: two slow ideal servos, fed from
 a supply of their own, set VBN so that a replica tail carries IREF at the gate's own tail voltage, and VBP so that a
 replica half-gate sits at VDD − V_SW.
+
+Besides the datasheet rows, the specification holds scl_buf_1 to these rows after extraction:
+
+| rows | what they hold |
+|---|---|
+| buf_swing_mismatch, buf_tail_mismatch, buf_offset_mismatch | with the kit's mismatch models in the cell and in the fixture's replica (30 fixed seeds at tt): swing at least 4 U_T, current 7.3 to 13.7 nA and input offset within 25.7 mV (1 U_T) in every sample |
+| buf_offset | input offset within 1 mV without mismatch |
+| buf_*_1na, buf_*_100na | swing, current and delay at IREF = 1 nA and 100 nA at both corners, and VBN at or above VSS at 1 nA |
+
+The stated output levels of `levels` are written with the corner parameter `vsw` (for example `vdd - 0.9*vsw`), so
+the logic check follows the swing's proportionality to absolute temperature at each corner.
 
 | planted fault | patch | must fail |
 |---|---|---|
