@@ -16,6 +16,7 @@ CDL = ROOT / "cdl" / "scl_buf_1.cdl"
 EDGES = ROOT / "benches" / "scl_buf_1_edges.sp"
 RATE = ROOT / "benches" / "scl_buf_1_rate.sp"
 OFFSET = ROOT / "benches" / "scl_buf_1_offset.sp"
+OFFSET_DUT = "Xdut A A_N Y Y_N VDD VSS VBN VBP scl_buf_1"
 EDGE_FIGURES = ["drift_mv", "swing_mv", "swing_ut", "idd_na", "delay_rise_ns", "delay_fall_ns", "delay_ns"]
 BOLTZMANN_PER_CHARGE = 8.617333262e-5
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -131,6 +132,24 @@ def figures(log, names):
 
 def printed_count(log, name):
     return len(re.findall(rf"(?m)^\s*{name}\s*=", log))
+
+
+def offset_copy(folder, old, new):
+    """A copy of the offset deck in a folder with one text replaced, for a fault that the committed deck never carries."""
+    text = OFFSET.read_text()
+    if text.count(old) != 1:
+        raise BenchError(f"{OFFSET.name} holds {old!r} {text.count(old)} times, not once")
+    folder.mkdir(parents=True)
+    copy = folder / OFFSET.name
+    copy.write_text(text.replace(old, new))
+    return copy
+
+
+def shifted_offset_deck(folder, shift):
+    """The offset deck with a source of shift volts from A to the cell's own A pin.
+
+    The cell sees A - shift, so Y equals Y_N where A - A_N = shift, and offset_mv reads the shift with its sign."""
+    return offset_copy(folder, OFFSET_DUT, f"Vshift A A_cell {shift}\n" + OFFSET_DUT.replace("Xdut A ", "Xdut A_cell "))
 
 
 def test_figures_reads_a_clean_log():
@@ -263,3 +282,57 @@ def test_rate_deck_search_is_bounded_and_refuses_a_bad_bracket(tmp_path):
     narrow = figures(run_deck(RATE, "tt", tmp_path / "narrow", rate_low=0.95 * fmax, rate_high=1.05 * step * fmax,
                               steps=3), ["fmax_mhz"])["fmax_mhz"] * 1e6
     assert 0.95 * fmax <= narrow <= step * fmax
+
+
+def test_offset_copy_refuses_a_missing_line(tmp_path):
+    print("copying the offset deck with a line that it lacks")
+    with pytest.raises(BenchError, match="0 times"):
+        offset_copy(tmp_path / "deck", "Xdut A_N A", "")
+
+
+def test_offset_deck_reads_zero_at_tt(tmp_path):
+    print("offset deck at tt")
+    vsw = corner("tt")["params"]["vsw"]
+    got = figures(run_deck(OFFSET, "tt", tmp_path / "run"), ["offset_mv", "step_mv"])
+    print(f"offset {got['offset_mv']:.2e} mV in steps of {got['step_mv']:.3f} mV")
+    assert abs(got["offset_mv"]) < 0.01
+    assert got["step_mv"] == pytest.approx(2e3 * vsw / 400, rel=1e-6)
+
+
+@pytest.mark.parametrize("shift_mv", [5, -20])
+def test_offset_deck_reads_back_an_imposed_shift(tmp_path, shift_mv):
+    print(f"offset deck at tt with {shift_mv:+} mV in series with A")
+    deck = shifted_offset_deck(tmp_path / "deck", shift_mv / 1e3)
+    got = figures(run_deck(deck, "tt", tmp_path / "run"), ["offset_mv"])["offset_mv"]
+    print(f"offset {got:+.4f} mV")
+    assert got == pytest.approx(shift_mv, abs=0.2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_deck_refuses_a_shift_past_its_sweep(tmp_path, sign):
+    vsw = corner("tt")["params"]["vsw"]
+
+    # Read back a shift just inside the sweep
+    inside = sign * 0.95 * vsw
+    print(f"offset deck at tt with {inside * 1e3:+.1f} mV in series with A")
+    deck = shifted_offset_deck(tmp_path / "inside", inside)
+    got = figures(run_deck(deck, "tt", tmp_path / "inside" / "run"), ["offset_mv"])["offset_mv"]
+    print(f"offset {got:+.4f} mV")
+    assert got == pytest.approx(inside * 1e3, abs=0.2)
+
+    # Refuse a shift just past it
+    outside = sign * 1.05 * vsw
+    print(f"offset deck at tt with {outside * 1e3:+.1f} mV in series with A")
+    log = run_deck(shifted_offset_deck(tmp_path / "outside", outside), "tt", tmp_path / "outside" / "run")
+    assert printed_count(log, "offset_mv") == 0
+    with pytest.raises(BenchError, match="Y equals Y_N 0 times"):
+        figures(log, ["offset_mv"])
+
+
+@pytest.mark.parametrize("steps, length", [("points/2", 201), ("2*points", 801)])
+def test_offset_deck_refuses_a_sweep_of_the_wrong_length(tmp_path, steps, length):
+    print(f"offset deck at tt with a sweep of {steps} steps against a check of points")
+    deck = offset_copy(tmp_path / "deck", "let half_step = vsw_corner/points", f"let half_step = vsw_corner/({steps})")
+    with pytest.raises(BenchError, match=f"Error: the sweep has {length} points"):
+        run_deck(deck, "tt", tmp_path / "run")
+    assert printed_count((tmp_path / "run" / "run.log").read_text(), "offset_mv") == 0

@@ -135,7 +135,7 @@ def test_load_too_wide_for_the_island(rules, layers):
 
 def test_pair_too_wide_reaches_the_island(rules, layers):
     with pytest.raises(stick.StickError, match=r"^NW\.d"):
-        compile_buf(rules, layers, w_pair=1.3)
+        compile_buf(rules, layers, w_pair=2.05)
 
 
 def test_island_near_the_edge_fails(rules, layers):

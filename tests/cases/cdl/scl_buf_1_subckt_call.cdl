@@ -4,6 +4,6 @@
 xMT TAIL VBN VSS VSS sg13_lv_nmos w='1u' l='2u' ng='1' m='1'
 M1 Y_N A TAIL VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 M2 Y A_N TAIL VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
-ML1 Y VBP VDD Y sg13_lv_pmos w=0.5u l=1u ng=1 m=1
-ML2 Y_N VBP VDD Y_N sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+ML1 Y VBP VDD Y sg13_lv_pmos w=1u l=2u ng=1 m=1
+ML2 Y_N VBP VDD Y_N sg13_lv_pmos w=1u l=2u ng=1 m=1
 .ENDS

@@ -2,7 +2,7 @@
 
 The benches measure scl_buf_1 for the rows of its datasheet. Each bench is a plain ngspice deck that signoff runs at each corner. The deck instantiates scl_buf_1 by name, feeds it from `{vdd}`, holds it under the ideal replica-bias fixture and prints its figures as `name = number`. Signoff supplies the device models, the temperature, the corner parameters (`vdd`, `vsw` and `iref`) and the cell itself, extracted or from the CDL. The decks therefore hold no `.lib`, `.temp` or default for a corner parameter, and a corner that lacks a parameter stops the run with an ngspice error.
 
-Both decks drive A and A_N differentially between VDD - vsw and VDD with 10 ns edges, and load Y and Y_N with 10 fF each to VSS. The fixture lines are the text of the `fixture` key of scl_buf_1 in signoff/sg13g2_scl.toml, and tests/test_benches.py fails if a deck's copy differs from it.
+The edges and rate decks drive A and A_N differentially between VDD - vsw and VDD with 10 ns edges, and load Y and Y_N with 10 fF each to VSS. The fixture lines are the text of the `fixture` key of scl_buf_1 in signoff/sg13g2_scl.toml, and tests/test_benches.py fails if a deck's copy differs from it.
 
 You run a bench at one corner with
 
@@ -55,8 +55,27 @@ When Y misses 90% at `rate_low`, or still reaches it at `rate_high`, the deck pr
 | rate_high | 10meg | high end of the bracket, in Hz |
 | steps | 8 | halvings of the bracket |
 
+## scl_buf_1_offset
+
+The deck holds the common level of A and A_N at VDD - vsw/2 and sweeps their difference A - A_N from -vsw to +vsw in one DC analysis of `points` steps. The source VA sets half of the difference on A, and a voltage-controlled source mirrors it on A_N about the common level, so the common level stays fixed over the whole sweep. No load is placed on Y and Y_N, because the analysis is static.
+
+The deck looks for the step over which v(Y) - v(Y_N) changes sign and interpolates linearly between its two points. A point at which the difference is exactly zero counts as positive, so a crossing that lands on a point is counted once. The interpolated value resolves the offset far more finely than the step, because the transfer curve is nearly straight where Y crosses Y_N. A positive offset_mv means that the cell needs A above A_N by that amount before Y equals Y_N. Without mismatch the schematic is symmetric and reads zero, so only an asymmetry of the extracted cell moves the crossing. The limits file judges the figure twice, in buf_offset on the nominal models and in buf_offset_mismatch over the mismatch samples.
+
+| figure | unit | meaning |
+|---|---|---|
+| offset_mv | mV | A - A_N at which v(Y) equals v(Y_N), interpolated between the two sweep points around the crossing |
+| step_mv | mV | step of A - A_N in the sweep, 2 x vsw / `points` |
+
+When the sweep returns other than `points` + 1 points, the deck prints `Error: the sweep has ... points` and stops ngspice with exit status 1. When Y equals Y_N nowhere in the sweep or more than once, it prints `Error: Y equals Y_N ... times over the legal input range` and no offset_mv. An offset beyond vsw in either direction therefore gives an error and not a figure. Signoff voids such a run.
+
+| parameter | default | use |
+|---|---|---|
+| points | 400 | steps of the sweep over 2 x vsw in A - A_N |
+
 ## Running a deck without signoff
 
 The tests run each deck in ngspice on the CDL with a wrapper that stands in for signoff. The wrapper replaces the title, loads `.lib cornerMOSlv.lib mos_tt` (or `mos_ss`) and `.temp`, includes the CDL with its kit devices called as subcircuits, and appends the corner's `.param` lines after the deck. A later `.param` wins in ngspice, so the same lines can override any default above, as `signoff sim --at hold=1e-6` does. Keep the `.lib` line in the wrapper, because signoff refuses a deck with a `.lib` of its own.
 
 tests/test_handcalc.py runs scl_buf_1_edges at 100 fF and 1 pF on both corners and compares the rise and the fall delay with the single-pole estimate ln 2 x V_SW x C_L / I_SS, which must hold within a factor of 1.4.
+
+tests/test_benches.py places a DC source in series with A in a copy of scl_buf_1_offset and checks that offset_mv reads the source back with its sign, and that a source beyond vsw gives the error line.
