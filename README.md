@@ -118,5 +118,5 @@ datasheet table.
 
 ## CI time
 
-`taskset -c 0,1 bash .ci/run` in a clean clone of this landing, with an empty HOME, took 3.1 minutes of wall time on
-two cores (188 s, so at most 6.3 core-minutes against the budget of 100). It ends with SIGNOFF OPEN.
+`taskset -c 0,1 bash .ci/run` in a clean clone of this landing (commit 16494ff), with an empty HOME, took 3.4 minutes
+of wall time on two cores (202 s, so at most 6.7 core-minutes against the budget of 100). It ends with SIGNOFF OPEN.
