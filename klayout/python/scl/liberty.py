@@ -47,12 +47,18 @@ def read_size(lef_path, cell):
     size = re.search(r"\bSIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1])
     if not size:
         raise LibertyError(f"MACRO {cell} in {path} has no SIZE")
+    return area_pair(size[1], size[2], f"MACRO {cell} in {path} has a garbled SIZE: {size[0]}",
+                     f"MACRO {cell} in {path} has a SIZE of no area: {size[0]}")
+
+
+def area_pair(width_text, height_text, garbled, empty):
+    """(width, height) from two texts, refused when garbled or of no area"""
     try:
-        width, height = float(size[1]), float(size[2])
+        width, height = float(width_text), float(height_text)
     except ValueError:
-        raise LibertyError(f"MACRO {cell} in {path} has a garbled SIZE: {size[0]}") from None
+        raise LibertyError(garbled) from None
     if not (width > 0 and height > 0):
-        raise LibertyError(f"MACRO {cell} in {path} has a SIZE of no area: {size[0]}")
+        raise LibertyError(empty)
     return width, height
 
 
@@ -61,13 +67,8 @@ def parse_size(given):
     match = re.fullmatch(r"(\w+)=([0-9.eE+-]+)x([0-9.eE+-]+)", given.strip())
     if not match:
         raise LibertyError(f"--size {given!r} is not CELL=WIDTHxHEIGHT in um")
-    try:
-        width, height = float(match[2]), float(match[3])
-    except ValueError:
-        raise LibertyError(f"--size {given!r} holds a garbled number") from None
-    if not (width > 0 and height > 0):
-        raise LibertyError(f"--size {given!r} gives no area")
-    return {match[1]: (width, height)}
+    return {match[1]: area_pair(match[2], match[3], f"--size {given!r} holds a garbled number",
+                                f"--size {given!r} gives no area")}
 
 
 def table(values, rows, columns, what):
