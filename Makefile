@@ -9,7 +9,7 @@ PY := $(CURDIR)/$(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/klayout/python
 export PDK := ihp-sg13g2
 
-.PHONY: all venvs cdl gds lef extract char lib verilog views datasheet test pytest signoff pending update clean
+.PHONY: all venvs cdl gds lef extract netlist char lib verilog views datasheet test pytest signoff pending update clean
 
 all: views datasheet
 
@@ -37,12 +37,16 @@ gds: | $(VENV)/.done
 lef: gds
 	$(PY) -m scl.lef --gds-dir build/gds --out build/lef
 
-# Extract with signoff, from the layout and the committed schematic
+# Extract with Magic through signoff, with the library's own netlist switched off
 extract: gds
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) -D netlist=
 
-char: extract
-	$(PY) -m scl.characterize --config $(CONFIG) --netlist-dir build/extracted --out build/char --jobs $(JOBS)
+# Add the island junctions, measured from the layout
+netlist: extract
+	$(PY) -m scl.islands --config $(CONFIG) --gds-dir build/gds --extracted-dir build/extracted --out build/netlist
+
+char: netlist
+	$(PY) -m scl.characterize --config $(CONFIG) --netlist-dir build/netlist --out build/char --jobs $(JOBS)
 
 lib: char lef
 	$(PY) -m scl.liberty --char build/char --lef-dir build/lef --out build/lib
@@ -78,4 +82,4 @@ test: all
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
-	rm -rf build/gds build/lef build/lib build/verilog build/cdl build/char build/extracted build/signoff
+	rm -rf build/gds build/lef build/lib build/verilog build/cdl build/char build/extracted build/netlist build/signoff
