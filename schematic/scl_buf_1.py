@@ -20,9 +20,13 @@ class scl_buf_1:
     VBP = h.Input()
 
     TAIL = h.Signal()
+    TAIL1 = h.Signal()
+    TAIL2 = h.Signal()
 
-    # Tail source
-    MT = LV_NMOS(IhpMosParams(w=2 * µ, l=4 * µ))(d=TAIL, g=VBN, s=VSS, b=VSS)
+    # Tail source, three series segments as the layout folds it
+    MT1 = LV_NMOS(IhpMosParams(w=0.5 * µ, l=5.335 * µ))(d=TAIL, g=VBN, s=TAIL1, b=VSS)
+    MT2 = LV_NMOS(IhpMosParams(w=0.5 * µ, l=5.335 * µ))(d=TAIL1, g=VBN, s=TAIL2, b=VSS)
+    MT3 = LV_NMOS(IhpMosParams(w=0.5 * µ, l=5.335 * µ))(d=TAIL2, g=VBN, s=VSS, b=VSS)
 
     # Input pair
     M1 = LV_NMOS(IhpMosParams(w=1 * µ, l=1 * µ))(d=Y_N, g=A, s=TAIL, b=VSS)

@@ -8,6 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from scl.cells import buf_1
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cdl"
 WRITER = ROOT / "schematic" / "write_cdl.py"
@@ -22,7 +24,9 @@ PORTS = {
 # Devices as kind, nets (d g s b), W and L in um
 DEVICES = {
     "scl_buf_1": {
-        "MT": ("sg13_lv_nmos", ("TAIL", "VBN", "VSS", "VSS"), 2.0, 4.0),
+        "MT1": ("sg13_lv_nmos", ("TAIL", "VBN", "TAIL1", "VSS"), 0.5, 5.335),
+        "MT2": ("sg13_lv_nmos", ("TAIL1", "VBN", "TAIL2", "VSS"), 0.5, 5.335),
+        "MT3": ("sg13_lv_nmos", ("TAIL2", "VBN", "VSS", "VSS"), 0.5, 5.335),
         "M1": ("sg13_lv_nmos", ("Y_N", "A", "TAIL", "VSS"), 1.0, 1.0),
         "M2": ("sg13_lv_nmos", ("Y", "A_N", "TAIL", "VSS"), 1.0, 1.0),
         "ML1": ("sg13_lv_pmos", ("Y", "VBP", "VDD", "Y"), 1.0, 2.0),
@@ -30,7 +34,7 @@ DEVICES = {
     },
     "scl_tap": {},
 }
-INNER_NETS = {"scl_buf_1": {"TAIL"}, "scl_tap": set()}
+INNER_NETS = {"scl_buf_1": {"TAIL", "TAIL1", "TAIL2"}, "scl_tap": set()}
 SIZE_TOLERANCE_UM = 1e-6
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -165,6 +169,21 @@ def test_inner_nets(cell):
     assert nets - set(ports) == INNER_NETS[cell]
 
 
+# The schematic holds the layout's default sizes, the tail as its series segments
+def test_sizes_match_the_layout_defaults():
+    sizes = buf_1.DEFAULTS
+    print(f"schematic against the PCell defaults {sizes}")
+    expected = DEVICES["scl_buf_1"]
+    segments = sorted(name for name in expected if name.startswith("MT"))
+    assert len(segments) == sizes["tail_segments"]
+    for name in segments:
+        assert expected[name][2:] == (sizes["w_tail"], sizes["l_tail"]), name
+    for name in ("M1", "M2"):
+        assert expected[name][2:] == (sizes["w_pair"], sizes["l_pair"]), name
+    for name in ("ML1", "ML2"):
+        assert expected[name][2:] == (sizes["w_load"], sizes["l_load"]), name
+
+
 def test_load_bulk_equals_drain():
     _, devices = read_cell(ROOT / "cdl" / "scl_buf_1.cdl", "scl_buf_1")
     check_load_bulks(devices)
@@ -198,7 +217,7 @@ def test_klayout_reads_same(cell):
         ("scl_buf_1_unclosed.cdl", "no .ENDS"),
         ("scl_buf_1_three_nets.cdl", "four nets and a model"),
         ("scl_buf_1_bad_number.cdl", "not a number"),
-        ("scl_buf_1_subckt_call.cdl", "unexpected 'xMT'"),
+        ("scl_buf_1_subckt_call.cdl", "unexpected 'xMT1'"),
     ],
 )
 def test_garbled_cdl_refused(case, message):
@@ -232,8 +251,9 @@ def test_swapped_bias_ports_fail():
 @pytest.mark.parametrize(
     "case, cell, message",
     [
-        ("scl_buf_1_extra_device.cdl", "scl_buf_1", "6 devices, expected 5"),
+        ("scl_buf_1_extra_device.cdl", "scl_buf_1", "8 devices, expected 7"),
         ("scl_buf_1_load_wide.cdl", "scl_buf_1", "ML2: W"),
+        ("scl_buf_1_tail_shorted.cdl", "scl_buf_1", "MT2: nets"),
         ("scl_buf_1_load_bulk_vdd.cdl", "scl_buf_1", "ML1: nets"),
         ("scl_tap_device.cdl", "scl_tap", "1 devices, expected 0"),
     ],

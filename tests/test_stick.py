@@ -187,6 +187,117 @@ def test_tap_narrower_than_two_sites_fails(rules):
         tap.build(rules, sites=1)
 
 
+# Butted ties
+
+def load_strip(rules, items):
+    strip = stick.Strip("pmos", 1.21, 3.99, 1.0, items)
+    stick.Compiler(rules, {}).place_strip(strip)
+    return strip
+
+
+@pytest.mark.parametrize("side", ["right", "left"])
+def test_butted_tie_keeps_the_implant_rules(rules, side):
+    print(f"stick: a tie butted on the {side} of a load")
+    items = ["VDD", stick.Gate("VBP", 2.0), "Y_N"]
+    items = items + [stick.ButtedTie()] if side == "right" else [stick.ButtedTie()] + items[::-1]
+    strip = load_strip(rules, items)
+    (net, x0, x1, implant, found), = strip.butts
+    assert (net, found) == ("Y_N", side)
+    gate = strip.gates[0][2] if side == "right" else strip.gates[0][1]
+    column = strip.columns[-1] if side == "right" else strip.columns[0]
+    end = strip.right if side == "right" else strip.x
+    assert abs(end - implant) >= rules.pSD_f - 1e-9
+    assert abs(implant - gate) >= rules.pSD_i - 1e-9
+    assert min(abs(implant - x0), abs(implant - x1)) >= rules.Cnt_g1 - 1e-9
+    assert min(abs(implant - column[1]), abs(implant - column[2])) >= rules.Cnt_g2 - 1e-9
+
+
+def test_butted_tie_on_nmos_fails(rules):
+    bad = stick.Strip("nmos", 0.4, 1.4, 1.0, ["VSS", stick.Gate("VBN", 1.0), "TAIL", stick.ButtedTie()])
+    with pytest.raises(stick.StickError, match="only PMOS strips"):
+        stick.Compiler(rules, {}).place_strip(bad)
+
+
+def test_butted_tie_inside_a_strip_fails(rules):
+    items = ["VDD", stick.ButtedTie(), stick.Gate("VBP", 2.0), "Y_N"]
+    with pytest.raises(stick.StickError, match="does not end it"):
+        load_strip(rules, items)
+
+
+def test_butted_tie_alone_fails(rules):
+    with pytest.raises(stick.StickError, match="does not end it"):
+        load_strip(rules, [stick.ButtedTie()])
+
+
+def test_butted_tie_under_psd_g_fails(rules):
+    print("stick: a butted tie at pSD.g passes, 0.005 um2 over it fails")
+    items = ["VDD", stick.Gate("VBP", 2.0), "Y_N", stick.ButtedTie()]
+    narrow = round(rules.Cnt_a + 2 * rules.Cnt_c, 3)
+    strip = stick.Strip("pmos", 1.21, 3.99, narrow, items)
+    stick.Compiler(rules, {}).place_strip(strip)
+    area = round((strip.right - strip.butts[0][3]) * narrow, 6)
+    table = dict(rules.table, pSD_g=area)
+    stick.Compiler(tech.Rules(table), {}).place_strip(stick.Strip("pmos", 1.21, 3.99, narrow, items))
+    table["pSD_g"] = round(area + 0.005, 6)
+    with pytest.raises(stick.StickError, match=r"^pSD\.g"):
+        stick.Compiler(tech.Rules(table), {}).place_strip(stick.Strip("pmos", 1.21, 3.99, narrow, items))
+
+
+def test_island_short_of_its_tie_fails(rules, layers):
+    print("stick: an island NW.e past its butted tie passes, 5 nm short of it fails")
+    diagram = buf_1.build(rules)
+    net, (x0, y0, x1, y1) = diagram.islands[0]
+    stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+    assert round(x1 - diagram.strips[0].right, 3) == rules.NW_e
+    diagram.islands[0] = (net, (x0, y0, round(x1 - 0.005, 3), y1))
+    with pytest.raises(stick.StickError, match=r"^NW\.e"):
+        stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+
+
+# The folded tail
+
+def test_tail_nets_run_in_series():
+    assert buf_1.tail_nets(1) == [("VSS", "TAIL")]
+    assert buf_1.tail_nets(3) == [("TAIL1", "TAIL"), ("TAIL1", "TAIL2"), ("VSS", "TAIL2")]
+    assert buf_1.tail_nets(2) == [("TAIL1", "TAIL"), ("TAIL1", "VSS")]
+
+
+def test_tail_without_segments_fails(rules):
+    with pytest.raises(stick.StickError, match="tail_segments"):
+        buf_1.build(rules, tail_segments=0)
+
+
+def test_tail_segments_fill_the_band(rules, layers):
+    print("stick: three tail segments of 0.53 um fit the band, 0.535 um reaches the islands")
+    compile_buf(rules, layers, w_tail=0.53)
+    with pytest.raises(stick.StickError, match=r"^NW\.d"):
+        compile_buf(rules, layers, w_tail=0.535)
+
+
+def test_four_tail_segments_reach_the_islands(rules, layers):
+    with pytest.raises(stick.StickError, match=r"^NW\.d"):
+        compile_buf(rules, layers, tail_segments=4)
+
+
+@pytest.mark.parametrize("params", [{"tail_segments": 2}, {"tail_segments": 1, "w_tail": 2.0, "l_tail": 4.0},
+                                    {"tail_segments": 3, "l_tail": 8.0}])
+def test_other_tails_compile(rules, layers, params):
+    cell, layout = compile_buf(rules, layers, **params)
+    width = region(layout, cell, layers, "prBoundary.boundary").bbox().width() / 1000
+    print(f"stick: scl_buf_1 with {params} is {width} um wide")
+    active = region(layout, cell, layers, "Activ.drawing").merged()
+    assert active.count() == params["tail_segments"] + 1 + 2
+
+
+def test_longer_tail_widens_the_cell(rules, layers):
+    widths = []
+    for length in (5.335, 5.34):
+        cell, layout = compile_buf(rules, layers, l_tail=length)
+        widths.append(region(layout, cell, layers, "prBoundary.boundary").bbox().width())
+    print(f"stick: l_tail 5.335 and 5.34 um give {widths[0] / 1000} and {widths[1] / 1000} um")
+    assert widths[1] == widths[0] + round(tech.SITE_WIDTH * 1000)
+
+
 # The signed-off cells
 
 def test_buf_geometry(rules, layers):
@@ -195,11 +306,33 @@ def test_buf_geometry(rules, layers):
     print(f"stick: scl_buf_1 is {box.width() / 1000} by {box.height() / 1000} um")
     assert box.height() == round(tech.ROW_HEIGHT * 1000)
     assert box.width() % round(tech.SITE_WIDTH * 1000) == 0
+    assert box.width() == 23 * round(tech.SITE_WIDTH * 1000)
     islands = region(layout, cell, layers, "NWell.drawing").merged()
     assert islands.count() == 2
     for island in islands.each():
         b = island.bbox()
+        print(f"stick: island of {b.width() / 1000} by {b.height() / 1000} um")
+        assert (b.width(), b.height()) == (3570, 1620)
         assert min(b.left, b.bottom, box.right - b.right, box.top - b.top) >= rules.NW_b1 / 2 * 1000
+
+
+def test_each_island_ties_its_drain_through_a_butted_ntap(rules, layers):
+    cell, layout = compile_buf(rules, layers)
+    wells = region(layout, cell, layers, "NWell.drawing").merged()
+    active = region(layout, cell, layers, "Activ.drawing")
+    implant = region(layout, cell, layers, "pSD.drawing")
+    contacts = region(layout, cell, layers, "Cont.drawing")
+    ntaps = (active & wells) - implant
+    assert ntaps.count() == 2
+    for island in wells.each():
+        inside = ntaps & db.Region(island)
+        assert inside.count() == 1
+        assert contacts.interacting(inside).count() == 3
+
+        # Check that the ntap and the load's P+ are one diffusion
+        strip = active.interacting(inside)
+        assert strip.count() == 1
+        assert not (strip - inside - implant).count()
 
 
 def test_every_port_is_labelled(rules, layers):

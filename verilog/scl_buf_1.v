@@ -21,10 +21,10 @@ module scl_buf_1 (
     assign Y = A;
     assign Y_N = ~A;
     specify
-        (A => Y) = (169851, 221864);
-        (A_N => Y) = (169851, 221864);
-        (A => Y_N) = (166197, 217275);
-        (A_N => Y_N) = (166197, 217275);
+        (A => Y) = (244976, 312931);
+        (A_N => Y) = (244976, 312931);
+        (A => Y_N) = (254272, 323029);
+        (A_N => Y_N) = (254272, 323029);
     endspecify
 endmodule
 `endcelldefine

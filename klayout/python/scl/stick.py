@@ -16,8 +16,12 @@ class Gate:
         self.contact = contact
 
 
+class ButtedTie:
+    """An ntap that continues a PMOS strip past its end contact, on the net of that contact."""
+
+
 class Strip:
-    """A diffusion strip read left to right: contact nets (str) and gates (Gate)."""
+    """A diffusion strip read left to right: contact nets (str), gates (Gate) and, at either end, a ButtedTie."""
 
     def __init__(self, kind, x, y, width, items, well=None):
         if kind not in ("nmos", "pmos"):
@@ -30,6 +34,7 @@ class Strip:
         self.well = well
         self.columns = []
         self.gates = []
+        self.butts = []
         self.right = None
 
 
@@ -109,13 +114,33 @@ class Compiler:
             raise StickError(f"Act.a: strip width {strip.width} um is under {r.Act_a} um")
         if strip.width < r.Cnt_a + 2 * r.Cnt_c - 1e-9:
             raise StickError(f"Cnt.c: strip width {strip.width} um cannot hold a contact")
-        if not strip.items or isinstance(strip.items[0], Gate) or isinstance(strip.items[-1], Gate):
+        items = list(strip.items)
+        ends = [i for i, item in enumerate(items) if isinstance(item, ButtedTie)]
+        if ends and strip.kind != "pmos":
+            raise StickError(f"butted tie: strip at x={strip.x} is nmos, and only PMOS strips take an ntap")
+        if any(i not in (0, len(items) - 1) for i in ends) or len(ends) == len(items):
+            raise StickError(f"butted tie: strip at x={strip.x} has a tie that does not end it")
+        leading = bool(ends) and ends[0] == 0
+        trailing = bool(ends) and ends[-1] == len(items) - 1
+        inner = items[1 if leading else 0:len(items) - 1 if trailing else len(items)]
+        if not inner or isinstance(inner[0], Gate) or isinstance(inner[-1], Gate):
             raise StickError(f"Act.c: strip at x={strip.x} must begin and end with a contact")
         x = strip.x
         strip.columns = []
         strip.gates = []
+        strip.butts = []
+
+        # Open with the tie's contact, then the implant edge
+        lead_first = r.Cnt_c
+        if leading:
+            tie0 = x + r.Cnt_c
+            implant = self.snap_up(max(tie0 + r.Cnt_a + r.Cnt_g1, x + r.pSD_f))
+            strip.butts.append((inner[0], tie0, tie0 + r.Cnt_a, implant, "left"))
+            x = implant
+            lead_first = max(r.Cnt_g2, r.pSD_i - r.Cnt_a - r.Cnt_f)
+
         previous = None
-        for item in strip.items:
+        for item in inner:
             if isinstance(item, Gate):
                 if item.length < r.Gat_a:
                     raise StickError(f"Gat.a: gate {item.net} length {item.length} um is under {r.Gat_a} um")
@@ -124,16 +149,42 @@ class Compiler:
                 x += item.length
                 previous = "gate"
             else:
-                lead = r.Cnt_c if previous is None else r.Cnt_f
+                lead = lead_first if previous is None else r.Cnt_f
                 x0 = x + lead
                 strip.columns.append((item, x0, x0 + r.Cnt_a))
                 x = x0 + r.Cnt_a
                 previous = "contact"
-        x += r.Cnt_c
+
+        # Close with the implant edge, then the tie's contact
+        if trailing:
+            gate_end = strip.gates[-1][2] if strip.gates else x
+            implant = self.snap_up(max(x + r.Cnt_g2, gate_end + r.pSD_i))
+            tie0 = implant + r.Cnt_g1
+            strip.butts.append((inner[-1], tie0, tie0 + r.Cnt_a, implant, "right"))
+            x = max(tie0 + r.Cnt_a + r.Cnt_c, implant + r.pSD_f)
+        else:
+            x += r.Cnt_c
         strip.right = round(x, 3)
         extension = r.Cnt_c + r.Cnt_a + r.Cnt_f
         if extension < r.Act_c:
             raise StickError(f"Act.c: source/drain extension {extension} um is under {r.Act_c} um")
+        for net, _, _, implant, side in strip.butts:
+            length = implant - strip.x if side == "left" else strip.right - implant
+            if length * strip.width < r.pSD_g - 1e-9:
+                raise StickError(f"pSD.g: butted tie of {net} at x={strip.x} has an area under {r.pSD_g} um2")
+
+    # Split a strip into its P+ and N+ parts
+    def implant_parts(self, strip):
+        p0, p1 = strip.x, strip.right
+        nplus = []
+        for _, _, _, implant, side in strip.butts:
+            if side == "left":
+                nplus.append((strip.x, implant))
+                p0 = implant
+            else:
+                nplus.append((implant, strip.right))
+                p1 = implant
+        return (p0, p1), nplus
 
     def contact_rows(self, y0, y1):
         r = self.rules
@@ -177,13 +228,27 @@ class Compiler:
             y0, y1 = strip.y, strip.y + strip.width
             active = self.box(strip.x, y0, strip.right, y1, f"strip at x={strip.x}")
             add("Activ.drawing", active)
-            (p_actives if strip.kind == "pmos" else n_actives).insert(active)
+            (p0, p1), nplus = self.implant_parts(strip)
+            if strip.kind == "pmos":
+                p_actives.insert(self.box(p0, y0, p1, y1, f"strip at x={strip.x}"))
+            else:
+                n_actives.insert(active)
+            for n0, n1 in nplus:
+                n_actives.insert(self.box(n0, y0, n1, y1, f"butted tie at x={strip.x}"))
             rows = self.contact_rows(y0, y1)
             for net, x0, x1 in strip.columns:
                 for cy in rows:
                     add("Cont.drawing", self.box(x0, cy, x1, cy + r.Cnt_a, f"contact of {net}"))
                 add("Metal1.drawing", self.box(x0, rows[0] - r.M1_c1, x1, rows[-1] + r.Cnt_a + r.M1_c1,
                                                f"column of {net}"), net)
+
+            # Join each butted tie's contacts to its neighbour column
+            for net, x0, x1, _, side in strip.butts:
+                for cy in rows:
+                    add("Cont.drawing", self.box(x0, cy, x1, cy + r.Cnt_a, f"tie contact of {net}"))
+                near = strip.columns[0 if side == "left" else -1]
+                add("Metal1.drawing", self.box(min(x0, near[1]), rows[0] - r.M1_c1, max(x1, near[2]),
+                                               rows[-1] + r.Cnt_a + r.M1_c1, f"tie column of {net}"), net)
             for gate, x0, x1 in strip.gates:
                 low, high = y0 - r.Gat_c, y1 + r.Gat_c
                 gate_regions[strip.kind].insert(self.box(x0, y0, x1, y1, f"gate {gate.net}"))
@@ -234,8 +299,10 @@ class Compiler:
         for strip in stick.strips:
             if strip.kind != "pmos":
                 continue
-            grow = self.dbu(r.pSD_c, "pSD.c")
-            psd.insert(self.box(strip.x, strip.y, strip.right, strip.y + strip.width, "pSD").enlarged(grow, grow))
+            (p0, p1), _ = self.implant_parts(strip)
+            x0 = p0 if p0 > strip.x else p0 - r.pSD_c
+            x1 = p1 if p1 < strip.right else p1 + r.pSD_c
+            psd.insert(self.box(x0, strip.y - r.pSD_c, x1, strip.y + strip.width + r.pSD_c, "pSD"))
             for gate, x0, x1 in strip.gates:
                 grow = self.dbu(r.pSD_i, "pSD.i")
                 psd.insert(self.box(x0, strip.y, x1, strip.y + strip.width, "pSD").enlarged(grow, grow))
@@ -277,8 +344,7 @@ class Compiler:
         if low < r.Mn_b / 2 - 1e-9 or high > tech.ROW_HEIGHT - r.Mn_b / 2 + 1e-9:
             raise StickError(f"M2.b: jumper of {net} comes within {r.Mn_b / 2} um of the row edge")
         add("Metal2.drawing", self.box(x - m2_half, low, x + m2_half, high, f"jumper of {net}"), net)
-        pad_x = half + r.V1_c1
-        pad_y = max(half + r.V1_c, self.snap_up(r.M1_d / (4 * pad_x)))
+        pad_x, pad_y = self.via_pad()
         rails = [(y - w / 2, y + w / 2) for rail_net, y, w in stick.rails if rail_net == net]
         for y in (y_low, y_high):
             add("Via1.drawing", self.box(x - half, y - half, x + half, y + half, f"via of {net}"))
@@ -286,6 +352,12 @@ class Compiler:
             if not on_rail:
                 add("Metal1.drawing", self.box(x - pad_x, y - pad_y, x + pad_x, y + pad_y, f"via pad of {net}"),
                     net)
+
+    # Half sizes of the Metal1 pad under a Via1 off a rail
+    def via_pad(self):
+        r = self.rules
+        pad_x = r.V1_a / 2 + r.V1_c1
+        return pad_x, max(r.V1_a / 2 + r.V1_c, self.snap_up(r.M1_d / (4 * pad_x)))
 
     def snap_up(self, value):
         steps = -(-round(value / self.grid * 1e6) // 1000000)
@@ -317,6 +389,8 @@ class Compiler:
         outside = n_actives - wells
         if outside.separation_check(wells, to(r.NW_d)).count():
             raise StickError(f"NW.d: an NMOS diffusion lies within {r.NW_d} um of an island")
+        if ((n_actives & wells) - wells.sized(-to(r.NW_e))).count():
+            raise StickError(f"NW.e: an ntap is not enclosed by its island by {r.NW_e} um")
         active = db.Region(cell.begin_shapes_rec(L["Activ.drawing"]))
         checks = [
             ("Act.b", active.space_check(to(r.Act_b))),
