@@ -3,13 +3,14 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/sg13g2_scl.toml
+RANGE := signoff/sg13g2_scl_range.toml
 VENV := build/venv
 HDL_VENV := build/venv-hdl21
 PY := $(CURDIR)/$(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/klayout/python
 export PDK := ihp-sg13g2
 
-.PHONY: all venvs cdl gds lef extract netlist char lib verilog views datasheet test pytest signoff pending update clean
+.PHONY: all venvs cdl gds lef extract netlist char lib verilog char-range lib-range views datasheet test pytest signoff signoff-range pending update clean
 
 all: views datasheet
 
@@ -54,15 +55,24 @@ lib: char lef
 verilog: lib
 	$(PY) -m scl.verilog --lib build/lib/sg13g2_scl_tt.lib --out build/verilog
 
-views: cdl lef lib verilog
+# Characterise the bias range's corners on the same netlist
+char-range: netlist
+	$(PY) -m scl.characterize --config $(RANGE) --netlist-dir build/netlist --out build/char-range --jobs $(JOBS)
+
+lib-range: char-range lef
+	$(PY) -m scl.liberty --char build/char-range --lef-dir build/lef --out build/lib
+
+views: cdl lef lib lib-range verilog
 
 # Print the datasheet of the last recorded signoff run
 datasheet: | $(VENV)/.done
 	@$(PY) -m scl.datasheet
 
 # Copy the built views over the committed ones
-update: views
+# Copy the schematics first, since the extraction matches the layout against them
+update: cdl
 	cp build/cdl/*.cdl cdl/
+	$(MAKE) views
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
@@ -73,13 +83,16 @@ pytest: | $(VENV)/.done
 signoff:
 	signoff run $(CONFIG)
 
+signoff-range:
+	signoff run $(RANGE)
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 test: all
 	$(MAKE) pytest
-	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) signoff; status=$$?; $(MAKE) signoff-range || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
-	rm -rf build/gds build/lef build/lib build/verilog build/cdl build/char build/extracted build/netlist build/signoff
+	rm -rf build/gds build/lef build/lib build/verilog build/cdl build/char build/char-range build/extracted build/netlist build/signoff

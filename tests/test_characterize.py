@@ -284,6 +284,72 @@ def test_levels_with_high_not_above_low_raise():
         buffer.level_pair("A", corners[0])
 
 
+# Netlist capacitance and the bias range
+
+def test_spice_numbers_with_and_without_suffixes():
+    for word, value in (("8.2f", 8.2e-15), ("6.026e-17", 6.026e-17), ("1p", 1e-12), ("2MEG", 2e6), ("1m", 1e-3),
+                        ("3fF", 3e-15), (".5u", 0.5e-6), ("10", 10.0)):
+        assert ch.spice_number(word) == pytest.approx(value)
+    for word in ("x1", "1.2.3", "", "4 f", "2q"):
+        with pytest.raises(CharacterisationError, match="no SPICE number"):
+            ch.spice_number(word)
+
+
+NETLIST = """* capacitance case
+.subckt scl_buf_1 A A_N Y Y_N VDD VSS VBN VBP
+X0 tail VBN VSS VSS sg13_lv_nmos w=2u l=4u
+Cw0 A Y 1f
+Cisland0 Y VSS 8f
+Cw1 Y_N
++ VSS 2.5e-15
+.ends scl_buf_1
+.subckt other Y VSS
+C0 Y VSS 1p
+.ends other
+"""
+
+
+def test_net_capacitance_counts_each_capacitor_on_both_nets(tmp_path):
+    path = tmp_path / "scl_buf_1.spice"
+    path.write_text(NETLIST)
+    found = ch.net_capacitance(path, "scl_buf_1")
+    assert found == pytest.approx({"A": 1.0, "Y": 9.0, "VSS": 10.5, "Y_N": 2.5})
+
+
+def test_net_capacitance_refuses_garbled_netlists(tmp_path):
+    path = tmp_path / "scl_buf_1.spice"
+    with pytest.raises(CharacterisationError, match="no netlist"):
+        ch.net_capacitance(path, "scl_buf_1")
+    for text, message in ((NETLIST.replace(".ends scl_buf_1", ""), "no .subckt scl_buf_1 with its .ends"),
+                          (NETLIST.replace("Cw0 A Y 1f", "Cw0 A Y"), "has no value"),
+                          (NETLIST.replace("Cw0 A Y 1f", "Cw0 A Y one"), "no SPICE number"),
+                          (NETLIST.replace("Cw0 A Y 1f", "Cw0 A Y -1f"), "negative")):
+        path.write_text(text)
+        with pytest.raises(CharacterisationError, match=message):
+            ch.net_capacitance(path, "scl_buf_1")
+
+
+def test_own_load_takes_the_more_loaded_output_in_both_orders():
+    _, _, (buffer, tap) = load_cells()
+    assert buffer.own_load() == pytest.approx(ch.DEVICE_LOAD_FF * 1e-15)
+    for wiring in ({"Y": 3.0, "Y_N": 9.0, "VSS": 40.0}, {"Y": 9.0, "Y_N": 3.0, "VSS": 40.0}):
+        buffer.wiring_ff = wiring
+        assert buffer.own_load() == pytest.approx((ch.DEVICE_LOAD_FF + 9.0) * 1e-15)
+    assert tap.own_load() == pytest.approx(ch.DEVICE_LOAD_FF * 1e-15)
+
+
+def test_slew_index_scales_as_one_over_iref():
+    corner = ch.Corner("tt", "tt", 1.2, 25, {"vsw": 0.154, "iref": 1e-8})
+    assert ch.corner_slews(corner, (10.0, 300.0)) == (10.0, 300.0)
+    for iref, scaled in ((1e-9, (100.0, 3000.0)), (1e-7, (1.0, 30.0)), (1e-12, (1e5, 3e6))):
+        corner.params["iref"] = iref
+        assert ch.corner_slews(corner, (10.0, 300.0)) == scaled
+    for params in ({"vsw": 0.154}, {"iref": 0.0}, {"iref": -1e-9}):
+        corner.params = params
+        with pytest.raises(CharacterisationError, match="no positive params.iref"):
+            ch.corner_slews(corner, (10.0, 300.0))
+
+
 # Decks and waveform files
 
 def test_deck_runs_one_thread_with_straight_ramps(tmp_path):
@@ -291,7 +357,7 @@ def test_deck_runs_one_thread_with_straight_ramps(tmp_path):
     run = ch.Run(buffer, corners[0], 300e-9, 10e-15, tmp_path / "run", os.environ.get("PDK_ROOT", "/nokit"))
     lead, stop = run.window()
     assert run.ramp() == pytest.approx(500e-9)
-    assert stop - lead == pytest.approx(500e-9 + 12 * 0.154 * 15e-15 / 1e-8)
+    assert stop - lead == pytest.approx(500e-9 + 24 * 0.154 * 15e-15 / 1e-8)
     points = [float(word) for word in run.sources(*buffer.logic["states"])["A"].split()]
     assert points[:6] == pytest.approx([0, 1.046, lead, 1.046, lead + 500e-9, 1.2])
     if not Path(run.pdk_root, ch.KIT).is_dir():
@@ -421,3 +487,62 @@ def test_command_fails_with_a_message_when_a_netlist_is_missing(tmp_path, capsys
     code = ch.main(["--config", str(CONFIG), "--netlist-dir", str(tmp_path), "--out", str(tmp_path / "out"), "--jobs", "1"])
     assert code == 1
     assert "no netlist" in capsys.readouterr().err
+
+
+RANGE_LIMITS = """kind = "cells"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 25
+params = {vsw = 0.154, iref = 1e-8}
+
+[[corner]]
+name = "tt_1na"
+process = "tt"
+vdd = 1.2
+temp = 25
+params = {vsw = 0.154, iref = 1e-9}
+"""
+
+
+def range_config(tmp_path, limits):
+    (tmp_path / "limits.toml").write_text(limits)
+    text = (CASES / "config.toml").read_text().replace('include = "tests/cases/char/limits.toml"', 'include = "limits.toml"')
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+    return path
+
+
+def ideal_simulation(run):
+    """Measurements of the ideal buffer's synthetic waves in place of ngspice"""
+    low, high = run.cell.logic["states"]
+    return {"slew_ns": run.slew * 1e9, "load_ff": run.load * 1e15,
+            "up": ch.measure_edge(run, synthetic_waves(run, low, high), low, high),
+            "down": ch.measure_edge(run, synthetic_waves(run, high, low), high, low)}
+
+
+def test_each_corner_is_characterised_on_its_own_slew_index(tmp_path, monkeypatch):
+    root = kit_root()
+    print("characterising the ideal buffer at 10 nA and 1 nA on a 2 by 2 grid")
+    path = range_config(tmp_path, RANGE_LIMITS)
+    monkeypatch.setattr(ch, "simulate", ideal_simulation)
+    monkeypatch.chdir(tmp_path)
+    ch.characterise(path, CASES / "netlists", tmp_path / "out", 1, root, slews=(10.0, 300.0), loads=(1.0, 10.0))
+    for corner, index in (("tt", [10.0, 300.0]), ("tt_1na", [100.0, 3000.0])):
+        record = json.loads((tmp_path / "out" / corner / "scl_buf_1.json").read_text())
+        assert record["corner"]["name"] == corner and record["slew_index_ns"] == index
+        arcs = {(arc["related_pin"], arc["pin"]): arc for arc in record["arcs"]}
+        assert np.array(arcs["A", "Y"]["rise_transition"])[:, 0] == pytest.approx(index)
+        assert np.array(arcs["A", "Y"]["cell_rise"]).shape == (2, 2)
+
+
+def test_a_corner_without_iref_stops_the_characterisation(tmp_path, monkeypatch):
+    root = kit_root()
+    path = range_config(tmp_path, RANGE_LIMITS.replace("params = {vsw = 0.154, iref = 1e-9}", "params = {vsw = 0.154}"))
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(CharacterisationError, match="corner tt_1na has no positive params.iref"):
+        ch.characterise(path, CASES / "netlists", tmp_path / "out", 1, root)
+    assert not (tmp_path / "out" / "tt").exists()

@@ -36,6 +36,7 @@ def test_library_names_of_the_corners():
     assert liberty.library_name({"name": "tt", "vdd": 1.2, "temp": 25}) == "sg13g2_scl_tt_1p20V_25C"
     assert liberty.library_name({"name": "ss", "vdd": 1.08, "temp": 125}) == "sg13g2_scl_ss_1p08V_125C"
     assert liberty.library_name({"name": "ff", "vdd": 1.32, "temp": -40}) == "sg13g2_scl_ff_1p32V_m40C"
+    assert liberty.library_name({"name": "tt_1na", "vdd": 1.2, "temp": 25}) == "sg13g2_scl_tt_1na_1p20V_25C"
 
 
 def test_both_corners_are_written_with_their_header(tmp_path):
@@ -69,6 +70,29 @@ def test_cells_pins_and_tables_read_back(tmp_path):
     assert [pin.args[0] for pin in tap.all("pg_pin")] == ["VDD", "VSS"]
     assert [(pin.args[0], pin.attributes["is_analog"]) for pin in tap.all("pin")] == [("VBN", "true"), ("VBP", "true")]
     assert tap.attributes["dont_use"] == "true" and "cell_leakage_power" not in tap.attributes
+
+
+def bias_corner(folder, name, iref, scale):
+    """A copy of the tt records as a corner of another IREF, with its slew index scaled"""
+    shutil.copytree(folder / "tt", folder / name)
+    for cell in ("scl_buf_1", "scl_tap"):
+        edit_record(folder, name, cell, lambda record: record["corner"].update(name=name, params={"vsw": 0.154, "iref": iref}))
+    edit_record(folder, name, "scl_buf_1",
+                lambda record: record.__setitem__("slew_index_ns", [slew * scale for slew in record["slew_index_ns"]]))
+
+
+def test_each_bias_corner_keeps_its_own_slew_index(tmp_path):
+    folder = copy_records(tmp_path)
+    bias_corner(folder, "tt_1na", 1e-9, 10)
+    bias_corner(folder, "tt_100na", 1e-7, 0.1)
+    texts = written(tmp_path, folder)
+    assert sorted(texts) == ["sg13g2_scl_ss.lib", "sg13g2_scl_tt.lib", "sg13g2_scl_tt_100na.lib", "sg13g2_scl_tt_1na.lib"]
+    for name, slews in (("tt", ["100", "300"]), ("tt_1na", ["1000", "3000"]), ("tt_100na", ["10", "30"])):
+        library = parse_liberty(texts[f"sg13g2_scl_{name}.lib"])
+        assert library.args == [f"sg13g2_scl_{name}_1p20V_25C"]
+        templates = library.all("lu_table_template") + library.all("power_lut_template")
+        assert [group.attributes["index_1"] for group in templates] == [[", ".join(slews)]] * 2
+        assert library.attributes["default_max_transition"] == slews[-1]
 
 
 def test_sizes_from_the_command_line(tmp_path):

@@ -25,11 +25,21 @@ THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
 NGSPICE_SECONDS = 600
 
 # Size each run from the time constant swing * (load + own load) / iref, and let it settle for
-# SETTLE_TAUS of them after the input ramp. An output may still move by SETTLED_SHARE of its
-# swing over the last quarter of that time; more fails the run rather than bending the thresholds.
-SETTLE_TAUS = 12.0
-OWN_LOAD_FF = 5.0
+# SETTLE_TAUS of them after the input ramp. The own load is the netlist's capacitors on the output
+# plus DEVICE_LOAD_FF for the junctions and overlaps of its devices. An output may still move by
+# SETTLED_SHARE of its swing over the last quarter of that time; more fails the run rather than
+# bending the thresholds. A falling output ends on a slow tail, and at 100 nA it still moved by
+# more than that after 12 of them.
+SETTLE_TAUS = 24.0
+DEVICE_LOAD_FF = 5.0
 SETTLED_SHARE = 0.002
+
+# Scale the slew index as 1 / iref from SLEWS_NS, which suits the unit tail current SLEW_IREF, so
+# that each corner's tables span the transitions that its own gates make.
+SLEW_IREF = 1e-8
+
+# Scale suffixes of SPICE numbers
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 POWER = re.compile(r"(?i)VDD|VCC|VPWR")
 GROUND = re.compile(r"(?i)VSS|VEE|GND|VGND")
@@ -238,6 +248,11 @@ class Cell:
     legal: str = ""
     levels: dict = field(default_factory=dict)
     logic: dict = None
+    wiring_ff: dict = field(default_factory=dict)
+
+    def own_load(self):
+        """Capacitance in F that the cell hangs on its most loaded output"""
+        return (DEVICE_LOAD_FF + max((self.wiring_ff.get(pin, 0.0) for pin in self.outputs()), default=0.0)) * 1e-15
 
     def supplies(self, corner):
         """{port: volts} of the ports that the bench holds at a fixed voltage"""
@@ -331,6 +346,45 @@ def subckt_ports(path, name):
     return [word for word in match[1].split() if "=" not in word]
 
 
+def spice_number(word):
+    """Value of a SPICE number with an optional scale suffix, as 8.2f or 1.5e-15"""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?", word.strip().lower())
+    if not match:
+        raise CharacterisationError(f"{word!r} is no SPICE number")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
+
+
+def net_capacitance(path, name):
+    """{net: fF} of the capacitors inside a subcircuit, each counted on both of its nets"""
+    if not Path(path).is_file():
+        raise CharacterisationError(f"no netlist at {path}")
+    text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+    body = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(name)}(?=\s)[^\n]*\n(.*?)^\s*\.(ends|subckt)\b", text)
+    if not body or body[2].lower() != "ends":
+        raise CharacterisationError(f"{path} has no .subckt {name} with its .ends")
+    found = {}
+    for line in body[1].splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise CharacterisationError(f"{path}: the capacitor line {line.strip()!r} has no value")
+        value = spice_number(words[3]) * 1e15
+        if value < 0:
+            raise CharacterisationError(f"{path}: the capacitor {words[0]} is negative")
+        for net in {words[1], words[2]}:
+            found[net] = found.get(net, 0.0) + value
+    return found
+
+
+def corner_slews(corner, slews):
+    """The slew index of a corner, scaled as 1 / iref from the grid at SLEW_IREF"""
+    iref = corner.params.get("iref", 0)
+    if not iref > 0:
+        raise CharacterisationError(f"corner {corner.name} has no positive params.iref to scale the slew index")
+    return tuple(float(f"{slew * SLEW_IREF / iref:.6g}") for slew in slews)
+
+
 def cells(config, netlist_dir):
     """[Cell] for every cell of the library, each with its own netlist"""
     library = config.get("library", {})
@@ -352,7 +406,7 @@ def cells(config, netlist_dir):
         if "ports" in entry and entry["ports"].split() != ports:
             raise CharacterisationError(f"{netlist} has ports {' '.join(ports)}, and the configuration says {entry['ports']}")
         cell = Cell(name, netlist, ports, setting("fixture", ""), dict(setting("bias", {})), setting("legal", ""),
-                    dict(setting("levels", {})), LOGIC.get(name))
+                    dict(setting("levels", {})), LOGIC.get(name), net_capacitance(netlist, name))
         _validate(cell)
         found.append(cell)
     return found
@@ -418,7 +472,7 @@ class Run:
         low, high = self.cell.level_pair(self.cell.inputs()[0], self.corner)
         if not self.corner.params.get("iref", 0) > 0:
             raise CharacterisationError(f"corner {self.corner.name} has no positive params.iref to size the runs")
-        settle = SETTLE_TAUS * (high - low) * (self.load + OWN_LOAD_FF * 1e-15) / self.corner.params["iref"]
+        settle = SETTLE_TAUS * (high - low) * (self.load + self.cell.own_load()) / self.corner.params["iref"]
         lead = 0.02 * (self.ramp() + settle)
         return lead, lead + self.ramp() + settle
 
@@ -688,7 +742,7 @@ def logic_record(cell, corner, slews, loads):
 
 
 def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS_NS, loads=LOADS_FF, log=print):
-    """Characterise every cell at every corner into out/CORNER/CELL.json"""
+    """Characterise every cell at every corner into out/CORNER/CELL.json, with slews as the index at SLEW_IREF"""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root or not Path(pdk_root, KIT).is_dir():
         raise CharacterisationError(f"PDK_ROOT ({pdk_root}) holds no {KIT}")
@@ -699,12 +753,12 @@ def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS
     out = Path(out)
 
     # Clear old records and run folders, so that no stale result survives a failure
-    runs = []
+    runs, grids = [], {corner.name: corner_slews(corner, slews) for corner in every_corner}
     for corner, cell in itertools.product(every_corner, every_cell):
         (out / corner.name / f"{cell.name}.json").unlink(missing_ok=True)
         shutil.rmtree(out / corner.name / cell.name, ignore_errors=True)
         if cell.logic:
-            for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
+            for (i, slew), (j, load) in itertools.product(enumerate(grids[corner.name]), enumerate(loads)):
                 folder = out / corner.name / cell.name / f"s{i}_l{j}"
                 runs.append(Run(cell, corner, slew * 1e-9, load * 1e-15, folder, pdk_root))
     for run in runs:
@@ -728,7 +782,8 @@ def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS
         entry = record(cell, corner, config_path)
         if cell.logic:
             mine = [result for run, result in zip(runs, results) if run.cell is cell and run.corner is corner]
-            entry |= logic_record(cell, corner, slews, loads) | tables(cell, corner, mine, list(slews), list(loads))
+            grid = grids[corner.name]
+            entry |= logic_record(cell, corner, grid, loads) | tables(cell, corner, mine, list(grid), list(loads))
         path = out / corner.name / f"{cell.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.with_suffix(".tmp").write_text(json.dumps(entry, indent=1) + "\n")
