@@ -10,7 +10,10 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vfx_dd fx_dd VSS {vdd}
 Ifx_ref fx_dd fx_x {4*iref}
-Xfx_i1 fx_x VDD fx_t1 VSS sg13_lv_nmos w=1u l=1u m=4
+Xfx_i1a fx_x VDD fx_i1b VSS sg13_lv_nmos w=0.5u l=0.5u m=4
+Xfx_i1b fx_i1b VDD fx_i1c VSS sg13_lv_nmos w=0.5u l=0.5u m=4
+Xfx_i1c fx_i1c VDD fx_i1d VSS sg13_lv_nmos w=0.5u l=0.5u m=4
+Xfx_i1d fx_i1d VDD fx_t1 VSS sg13_lv_nmos w=0.5u l=0.5u m=4
 Xfx_t1a fx_t1 VBN fx_t1b VSS sg13_lv_nmos w=0.5u l=5.335u m=4
 Xfx_t1b fx_t1b VBN fx_t1c VSS sg13_lv_nmos w=0.5u l=5.335u m=4
 Xfx_t1c fx_t1c VBN VSS VSS sg13_lv_nmos w=0.5u l=5.335u m=4
@@ -18,8 +21,11 @@ Bfx_ref fx_ref VSS V = v(VDD) - {vsw}
 Gfx_n VSS VBN fx_x fx_ref 1n
 Cfx_n VBN VSS 10p
 Rfx_n VBN VSS 1T
-Xfx_l fx_r VBP fx_dd fx_r sg13_lv_pmos w=1u l=2u m=4
-Xfx_i2 fx_r VDD fx_t2 VSS sg13_lv_nmos w=1u l=1u m=4
+Xfx_l fx_r VBP fx_dd fx_r sg13_lv_pmos w=0.7u l=1.4u m=4
+Xfx_i2a fx_r VDD fx_i2b VSS sg13_lv_nmos w=0.5u l=0.5u m=4
+Xfx_i2b fx_i2b VDD fx_i2c VSS sg13_lv_nmos w=0.5u l=0.5u m=4
+Xfx_i2c fx_i2c VDD fx_i2d VSS sg13_lv_nmos w=0.5u l=0.5u m=4
+Xfx_i2d fx_i2d VDD fx_t2 VSS sg13_lv_nmos w=0.5u l=0.5u m=4
 Xfx_t2a fx_t2 VBN fx_t2b VSS sg13_lv_nmos w=0.5u l=5.335u m=4
 Xfx_t2b fx_t2b VBN fx_t2c VSS sg13_lv_nmos w=0.5u l=5.335u m=4
 Xfx_t2c fx_t2c VBN VSS VSS sg13_lv_nmos w=0.5u l=5.335u m=4

@@ -1,89 +1,172 @@
-Second review cases
-===================
+Design review
+=============
 
-A second review of the plan, made by reading the plan and the specification, raised five cases. This page gives
-each case in brief, the shortest simulation that was run for it, and what the library does about it. A case that
-held stays as a row of signoff/sg13g2_scl.limits.toml, so every whole signoff run judges it again.
+This table holds every finding of the reviews of the plan and of the work on the cells so far: the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R12 are the
+findings of "Design review of the architecture" (the plan's first review and its review of the
+island-junction change). S1 to S5 are the five cases of the second review of the plan. W1 to W8 were found
+while the library moved to its own netlist with island junctions.
+
+The first review gave R1 to R7 no severity, and the second review gave its cases none. Their severity here
+is the project's own rating: high where a signed-off figure or a planted fault would be wrong, medium where
+a later cell or the study would be, low where only effort or time is at stake.
+
+A row whose state is "not built yet" is carried by a ``plan:`` row of signoff/pending, and a row whose
+figure is not met stands on the pending list with its reason. "Whole run" means the whole run of
+``signoff run signoff/sg13g2_scl.toml`` that the README's datasheet names, and "range run" the whole run of
+``signoff run signoff/sg13g2_scl_range.toml`` in the same CI job.
 
 .. list-table::
    :header-rows: 1
+   :widths: 5 30 8 30 27
 
-   * - case
-     - held
-     - state
-   * - 1. Device mismatch sets the swing
-     - yes
-     - fixed in scl_buf_1 and the fixture's replica
-   * - 2. A chain of SFB buffers loses swing
-     - not simulated
-     - not built yet (scl_sfbuf_1)
-   * - 3. The 1 nA to 100 nA range is never simulated
-     - yes, at 1 nA and 125 °C
-     - still open, on the pending list
-   * - 4. Abutted slices short their bias rails
-     - not simulated
-     - not built yet (scl_endcap and the slice)
-   * - 5. Many gates kick VBP together
-     - not simulated
-     - not built yet (scl_rbias)
-
-1. Device mismatch
-------------------
-
-One replica sets VBN and VBP for a whole slice, and the process corners move every device together, so no corner
-shows the spread between the replica and a gate. A tail or load that differs from the replica moves the gate's
-swing exponentially in subthreshold.
-
-The case held. ``signoff sim signoff/sg13g2_scl.toml scl_buf_1_edges --samples 30`` ran the kit's mismatch
-models in the cell and in the fixture's replica (30 fixed seeds at tt). On the first sizing (tail 1u/2u, loads
-0.5u/1u, a replica of single devices) the swing at Y spread from 3.43 to 7.89 U_T, and 2 of the 30 samples fell
-under 4 U_T. The tail, one load, the replica's tail and the replica's load each gave 14 to 15 mV of the swing's
-spread, and the input pair almost nothing.
-
-The fix grows the tail to 2u/4u and the loads to 1u/2u, and builds the replica from four of these devices in
-parallel at 4 x IREF. The taller tail needs a row of 6.30 um instead of 5.04 um. On the same 30 seeds, after
-extraction, the swing now spans 4.94 to 6.69 U_T, the cell's current 9.17 to 10.98 nA and the input offset
--13.3 to +11.2 mV. The rows buf_swing_mismatch (at least 4 U_T in every sample), buf_tail_mismatch and
-buf_offset_mismatch hold these. The price is area (72.6 instead of 48.4 um²) and delay (264 instead of 196 ns at
-10 fF and ss), because the larger loads add capacitance at the outputs. scl_rbias must keep the replica of four
-unit devices.
-
-2. A chain of SFB buffers
--------------------------
-
-A source-follower output at a gain of about 0.7 no longer steers the next pair fully, so a chain of scl_sfbuf_1
-settles below the swing that a single cell shows when it is driven at the full core swing. scl_sfbuf_1 is not
-built yet. Its plan row on the pending list carries the rule: its swing, delay and logic rows must also hold
-4 U_T with inputs from a settled chain of scl_sfbuf_1, at both corners.
-
-3. The bias range
------------------
-
-The plan promises operation from 1 nA to 100 nA without resizing, but the corners vary only process, supply and
-temperature. Rows at IREF = 1 nA and 100 nA now run at both corners (``at = {iref = ...}`` in
-signoff/sg13g2_scl.limits.toml).
-
-At 100 nA every row holds: the swing is 5.92 to 5.98 U_T, the current 100.0 nA and the delay at most 30.7 ns.
-At 1 nA the tt corner holds, but ss (125 °C) fails twice. The 2u/4u tail carries more than 1 nA with its gate at
-VSS, so the ideal fixture drives VBN to -68 mV, which a replica bias fed from VSS cannot do (row buf_vbn_1na).
-And the off input still carries about 7% of the tail, so the swing drops to 5.37 U_T (row buf_swing_1na). Both
-rows stand on the pending list with their reasons. At 1 nA the logic check also needs ten times the step time,
-because every delay grows as 1/IREF: in a scratch run of the first sizing it failed at a 2 us step and passed at
-20 us.
-
-4. Bias rails of abutted slices
--------------------------------
-
-Each slice has its own scl_rbias and IREF. If scl_endcap carried VBN and VBP through to the slice's outer edges,
-slices placed side by side would share their bias and split their currents. The row cells carry the bias rails
-on Metal1 to both of their sides, as rows need. scl_endcap is not built yet, and its plan row carries the rule:
-VBN and VBP end inside it, clear of the slice's outer edges, top and bottom rows included, while VDD and VSS run
-through, and LVS runs on two abutted slices with separate bias nets.
-
-5. Many gates kick VBP together
--------------------------------
-
-The two loads of a gate move in opposite directions, so what is left of the kick on VBP has one sign for both
-edges, and the kicks of gates that switch together add up. The fixture's bias is stiff, so no present row sees
-it. scl_rbias is not built yet, and its plan row carries the rule: the kick row switches every gate of the
-largest slice at once, with the planned decoupling, and bounds the swing and delay error of a victim gate.
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - The tap fault is not caught in a slice of two or more rows, because LU.b counts the taps of the
+       rows beside it.
+     - high
+     - Taps stand in columns aligned across all rows. The fault removes one tap column from every row.
+     - Not built yet (plan:fault_tap_removed, plan:slice). The [[fault]] must fail ``routed``.
+   * - R2
+     - The replica-bias loop rings with one cell on VBP (8° to 11° of phase margin).
+     - high
+     - The loop is compensated inside scl_rbias. Characterisation and signoff use an ideal replica fixture.
+     - Not built yet (plan:scl_rbias). Until then every simulation uses the ideal fixture.
+   * - R3
+     - A fixed 200 mV swing leaves the 4 to 6 U_T band.
+     - high
+     - V_SW is 6 U_T at each corner, given as the corner parameter ``vsw``. Every swing is stated in U_T.
+     - Rows buf_swing, buf_swing_1na, buf_swing_100na and buf_swing_mismatch in the whole run.
+   * - R4
+     - A source-follower output is no plain shift of one V_GS, because its gain is about 1/n.
+     - medium
+     - The output levels of scl_sfbuf_1 come from its measured gain and shift at each corner.
+     - Not built yet (plan:scl_sfbuf_1).
+   * - R5
+     - A CI budget measured on 8 cores does not bound a 2-core machine.
+     - medium
+     - ``.ci/run`` is budgeted at 100 core-minutes and timed under ``taskset -c 0,1``.
+     - The README's section "CI time", renewed at this landing.
+   * - R6
+     - One scl_sfbuf_1 gives only one γ_I.
+     - medium
+     - The sink-to-tail ratio is a PCell parameter, and the study extracts each variant on its own.
+     - Not built yet (plan:scl_sfbuf_1, plan:study_gamma_i).
+   * - R7
+     - The first buffer's fixture needed scl_rbias, a cell of the second step.
+     - low
+     - The ideal replica fixture removes the dependence.
+     - The whole run, which uses that fixture and no scl_rbias.
+   * - R8
+     - An own netlist with ddnwpsub subcircuits would not match the schematic, so signoff would refuse it.
+     - high
+     - Each island is a linear capacitor from its net to VSS at the mid-swing reverse bias. The leakage
+       runs in a ``command`` bench that adds ddnwpsub.
+     - The whole run signs off on build/netlist (pex, lvs, logic, arcs, spec pass). Bench
+       island_leakage with rows leak_*_1na.
+   * - R9
+     - A diode-connected VBN mirror puts a gate's current 21 to 67% above IREF.
+     - high
+     - scl_rbias makes VBN with a replica tail under a fully-on input device, as the fixture does.
+     - Not built yet (plan:scl_rbias).
+   * - R10
+     - A long, narrow tail sets VBN at 1 nA and 125 °C, but the swing stays at 5.37 U_T.
+     - high
+     - The loss is found and cured, see W3. The 1 nA rows stay at their bounds.
+     - Rows buf_swing_1na, buf_vbn_1na and leak_swing_1na at both corners.
+   * - R11
+     - The hand check of the junction misses the fixed corner term, a factor of 1.96.
+     - medium
+     - The writer computes area, perimeter and corner terms with their bias, and is checked at two island
+       sizes so that the corner term is separated.
+     - tests/test_islands.py, against ngspice's AC analysis of ddnwpsub within 5% at both corners.
+   * - R12
+     - A 0.5 by 16 um tail drawn straight widens the cell to about 45 sites.
+     - medium
+     - The tail folds into three series segments of 0.5u/5.335u stacked in the NMOS band, with the same
+       series devices in the schematic.
+     - drc, abutment and lvs of scl_buf_1 in the whole run. tests/test_stick.py.
+   * - S1
+     - Device mismatch sets the swing, since one replica biases a whole slice.
+     - high
+     - Tail and loads grown and the replica built from four unit devices (first landing), kept through
+       every resize since.
+     - Rows buf_swing_mismatch, buf_tail_mismatch and buf_offset_mismatch (30 fixed seeds at tt).
+   * - S2
+     - A chain of scl_sfbuf_1 loses swing, because each follower has a gain under one.
+     - high
+     - The swing, delay and logic rows of scl_sfbuf_1 must hold with inputs from a settled chain.
+     - Not built yet (plan:scl_sfbuf_1).
+   * - S3
+     - The range from 1 nA to 100 nA is never simulated.
+     - high
+     - Spec rows at IREF = 1 and 100 nA at both corners, and the range configuration for logic, Liberty
+       and arcs.
+     - Rows buf_*_1na and buf_*_100na in the whole run. The range run (logic at both currents and both
+       corners).
+   * - S4
+     - Abutted slices short their bias rails.
+     - medium
+     - VBN and VBP end inside scl_endcap, clear of the slice's outer edges.
+     - Not built yet (plan:scl_endcap).
+   * - S5
+     - Many gates kick VBP together.
+     - medium
+     - The kick row of scl_rbias switches every gate of the largest slice at once.
+     - Not built yet (plan:scl_rbias).
+   * - W1
+     - The signed-off netlist had no island junctions, so Liberty and the datasheet understated the
+       delay at 10 fF by about a third.
+     - high
+     - scl.islands measures each island from the GDS and adds its capacitor to the netlist of
+       ``signoff extract``. Liberty, logic, arcs and spec all simulate that netlist.
+     - The whole run, tests/test_islands.py, and the README's table of delay with and without the
+       corner term.
+   * - W2
+     - Compact islands save little, because the corner term of ddnwpsub is fixed for every instance.
+     - low
+     - None is possible in the layout. Butted ties and the smaller loads of W3 shrink each island from
+       3.795 by 1.62 um to ISLAND_NEW, which removes CAP_SAVED of its capacitance.
+     - The README's area and delay table.
+   * - W3
+     - At 1 nA and 125 °C the on input device works in its linear region (V_DS of 3.3 mV), so the off
+       device carries 7.6% of the tail and the swing reads 5.37 U_T. The off branch is 85% of the loss,
+       the islands' leakage 7%, the load's source junction 5%, the fixture 2%.
+     - high
+     - Each input device becomes four series segments of 0.5u/0.5u, whose higher threshold lowers the
+       tail node. The loads shrink to 0.7u/1.4u to win back the delay of the stack.
+     - Rows buf_swing_1na and leak_swing_1na. Three recorded attempts in the README.
+   * - W4
+     - The island capacitors take the delay at 100 nA and ss past its 40 ns bound.
+     - medium
+     - DELAY100_FIX
+     - Row buf_delay_100na.
+   * - W5
+     - signoff's logic check has no ``at``, so it ran at 10 nA only, and at 1 nA the step of 2 us was
+       too short.
+     - medium
+     - The range configuration has corners at 1 nA and 100 nA with Liberty of their own. signoff takes
+       the step from each corner's Liberty (about 30 us at 1 nA).
+     - The range run: logic, liberty and arcs at tt_1na, ss_1na, tt_100na and ss_100na.
+   * - W6
+     - The characteriser sized its runs for 5 fF of the cell's own load, too little once the islands
+       are in the netlist, and at 100 nA an output still moved after 12 time constants.
+     - low
+     - The own load is read from the netlist's capacitors, and runs last 24 time constants.
+     - tests/test_characterize.py. The arcs check of both runs.
+   * - W7
+     - ngspice's default gmin across each of ddnwpsub's four diodes adds about 4 pA per island, all of
+       the apparent leakage at 25 °C.
+     - low
+     - The leakage bench sets gmin to 1e-15 S.
+     - tests/test_island_leakage.py.
+   * - W8
+     - The island capacitor leaves out the model's temperature scaling.
+     - low
+     - None needed. The written value errs high, by 0.3% for scl_buf_1's island and by up to 14% for a
+       20 by 20 um well at 125 °C.
+     - tests/test_islands.py compares the written value with ngspice at both corners' temperatures.

@@ -367,6 +367,25 @@ def test_deck_runs_one_thread_with_straight_ramps(tmp_path):
     assert "mos_tt" in deck and "vsense_vdd vdd dut_vdd 0" in deck
 
 
+def test_deck_carries_the_configuration_options(tmp_path):
+    _, corners, (buffer, _) = load_cells()
+    if not Path(os.environ.get("PDK_ROOT", "/nokit"), ch.KIT).is_dir():
+        pytest.fail("PDK_ROOT must hold the kit for the deck to name its models")
+    plain = ch.Run(buffer, corners[0], 300e-9, 10e-15, tmp_path / "plain", os.environ["PDK_ROOT"]).deck()
+    shunted = ch.Run(buffer, corners[0], 300e-9, 10e-15, tmp_path / "shunted", os.environ["PDK_ROOT"], "rshunt=1e15").deck()
+    print("deck: options line with and without spice.options")
+    assert ".option seed=1\n" in plain
+    assert ".option seed=1 rshunt=1e15\n" in shunted
+
+
+def test_characterise_refuses_garbled_spice_options(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.read_text() + "\n[spice]\noptions = 15\n")
+    print("characterise: spice.options that is no string")
+    with pytest.raises(CharacterisationError, match="spice.options"):
+        ch.characterise(config, CASES / "netlists", tmp_path / "out", 1, slews=(10.0,), loads=(1.0,), log=lambda line: None)
+
+
 def test_read_waves_of_a_good_file():
     waves = ch.read_waves(CASES / "waves" / "good.txt", ["v(a)", "i(va)"])
     assert list(waves) == ["time", "v(a)", "i(va)"]

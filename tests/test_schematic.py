@@ -27,14 +27,20 @@ DEVICES = {
         "MT1": ("sg13_lv_nmos", ("TAIL", "VBN", "TAIL1", "VSS"), 0.5, 5.335),
         "MT2": ("sg13_lv_nmos", ("TAIL1", "VBN", "TAIL2", "VSS"), 0.5, 5.335),
         "MT3": ("sg13_lv_nmos", ("TAIL2", "VBN", "VSS", "VSS"), 0.5, 5.335),
-        "M1": ("sg13_lv_nmos", ("Y_N", "A", "TAIL", "VSS"), 1.0, 1.0),
-        "M2": ("sg13_lv_nmos", ("Y", "A_N", "TAIL", "VSS"), 1.0, 1.0),
-        "ML1": ("sg13_lv_pmos", ("Y", "VBP", "VDD", "Y"), 1.0, 2.0),
-        "ML2": ("sg13_lv_pmos", ("Y_N", "VBP", "VDD", "Y_N"), 1.0, 2.0),
+        "M1A": ("sg13_lv_nmos", ("Y_N", "A", "Y_N1", "VSS"), 0.5, 0.5),
+        "M1B": ("sg13_lv_nmos", ("Y_N1", "A", "Y_N2", "VSS"), 0.5, 0.5),
+        "M1C": ("sg13_lv_nmos", ("Y_N2", "A", "Y_N3", "VSS"), 0.5, 0.5),
+        "M1D": ("sg13_lv_nmos", ("Y_N3", "A", "TAIL", "VSS"), 0.5, 0.5),
+        "M2A": ("sg13_lv_nmos", ("Y", "A_N", "Y1", "VSS"), 0.5, 0.5),
+        "M2B": ("sg13_lv_nmos", ("Y1", "A_N", "Y2", "VSS"), 0.5, 0.5),
+        "M2C": ("sg13_lv_nmos", ("Y2", "A_N", "Y3", "VSS"), 0.5, 0.5),
+        "M2D": ("sg13_lv_nmos", ("Y3", "A_N", "TAIL", "VSS"), 0.5, 0.5),
+        "ML1": ("sg13_lv_pmos", ("Y", "VBP", "VDD", "Y"), 0.7, 1.4),
+        "ML2": ("sg13_lv_pmos", ("Y_N", "VBP", "VDD", "Y_N"), 0.7, 1.4),
     },
     "scl_tap": {},
 }
-INNER_NETS = {"scl_buf_1": {"TAIL", "TAIL1", "TAIL2"}, "scl_tap": set()}
+INNER_NETS = {"scl_buf_1": {"TAIL", "TAIL1", "TAIL2", "Y_N1", "Y_N2", "Y_N3", "Y1", "Y2", "Y3"}, "scl_tap": set()}
 SIZE_TOLERANCE_UM = 1e-6
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -169,7 +175,7 @@ def test_inner_nets(cell):
     assert nets - set(ports) == INNER_NETS[cell]
 
 
-# The schematic holds the layout's default sizes, the tail as its series segments
+# The schematic holds the layout's default sizes, the tail and each input device as their series segments
 def test_sizes_match_the_layout_defaults():
     sizes = buf_1.DEFAULTS
     print(f"schematic against the PCell defaults {sizes}")
@@ -178,8 +184,11 @@ def test_sizes_match_the_layout_defaults():
     assert len(segments) == sizes["tail_segments"]
     for name in segments:
         assert expected[name][2:] == (sizes["w_tail"], sizes["l_tail"]), name
-    for name in ("M1", "M2"):
-        assert expected[name][2:] == (sizes["w_pair"], sizes["l_pair"]), name
+    for device in ("M1", "M2"):
+        segments = sorted(name for name in expected if name[:-1] == device)
+        assert len(segments) == sizes["pair_segments"], device
+        for name in segments:
+            assert expected[name][2:] == (sizes["w_pair"], sizes["l_pair"]), name
     for name in ("ML1", "ML2"):
         assert expected[name][2:] == (sizes["w_load"], sizes["l_load"]), name
 
@@ -251,9 +260,10 @@ def test_swapped_bias_ports_fail():
 @pytest.mark.parametrize(
     "case, cell, message",
     [
-        ("scl_buf_1_extra_device.cdl", "scl_buf_1", "8 devices, expected 7"),
+        ("scl_buf_1_extra_device.cdl", "scl_buf_1", "14 devices, expected 13"),
         ("scl_buf_1_load_wide.cdl", "scl_buf_1", "ML2: W"),
         ("scl_buf_1_tail_shorted.cdl", "scl_buf_1", "MT2: nets"),
+        ("scl_buf_1_pair_shorted.cdl", "scl_buf_1", "M1C: nets"),
         ("scl_buf_1_load_bulk_vdd.cdl", "scl_buf_1", "ML1: nets"),
         ("scl_tap_device.cdl", "scl_tap", "1 devices, expected 0"),
     ],

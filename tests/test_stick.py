@@ -107,9 +107,9 @@ def test_cell_refuses_a_short_pair_gate(rules, layers):
         compile_buf(rules, layers, l_pair=round(rules.Gat_a - 0.005, 3))
 
 
-def test_cell_refuses_pins_that_collide(rules, layers):
-    print("stick: a pair gate at Gat.a squeezes the pins together, which M1.b refuses")
-    with pytest.raises(stick.StickError, match=r"^M1\.b"):
+def test_cell_refuses_gate_pads_that_collide(rules, layers):
+    print("stick: pair gates at Gat.a squeeze their contact pads together, which Gat.b refuses")
+    with pytest.raises(stick.StickError, match=r"^Gat\.b"):
         compile_buf(rules, layers, l_pair=rules.Gat_a)
 
 
@@ -128,14 +128,17 @@ def test_strip_too_narrow_for_a_contact(rules):
 
 
 def test_load_too_wide_for_the_island(rules, layers):
-    print("stick: a load wider than the island allows breaks NW.d against the pair")
+    print("stick: a load of 1.1 um fits above the band, 1.105 um brings its island within NW.d of the tail")
+    compile_buf(rules, layers, w_load=1.1)
     with pytest.raises(stick.StickError, match=r"^NW\.d"):
-        compile_buf(rules, layers, w_load=1.2)
+        compile_buf(rules, layers, w_load=1.105)
 
 
 def test_pair_too_wide_reaches_the_island(rules, layers):
+    print("stick: pair strips of 0.635 um fit the band, 0.64 um take a second contact row and reach the island")
+    compile_buf(rules, layers, w_pair=0.635)
     with pytest.raises(stick.StickError, match=r"^NW\.d"):
-        compile_buf(rules, layers, w_pair=2.05)
+        compile_buf(rules, layers, w_pair=0.64)
 
 
 def test_island_near_the_edge_fails(rules, layers):
@@ -254,6 +257,23 @@ def test_island_short_of_its_tie_fails(rules, layers):
         stick.Compiler(rules, layers).compile(diagram, build.make_layout())
 
 
+@pytest.mark.parametrize("side", ["left", "bottom", "top"])
+def test_island_short_of_its_load_fails(rules, layers, side):
+    print(f"stick: an island NW.c round its load passes, 5 nm short of it on the {side} fails")
+    diagram = buf_1.build(rules)
+    net, box = diagram.islands[0]
+    load = diagram.strips[0]
+    gaps = {"left": load.x - box[0], "bottom": load.y - box[1], "top": box[3] - load.y - load.width}
+    stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+    assert round(gaps[side], 3) == rules.NW_c
+    index = {"left": 0, "bottom": 1, "top": 3}[side]
+    moved = list(box)
+    moved[index] = round(moved[index] + (0.005 if side != "top" else -0.005), 3)
+    diagram.islands[0] = (net, tuple(moved))
+    with pytest.raises(stick.StickError, match=r"^NW\.c"):
+        stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+
+
 # The folded tail
 
 def test_tail_nets_run_in_series():
@@ -268,10 +288,10 @@ def test_tail_without_segments_fails(rules):
 
 
 def test_tail_segments_fill_the_band(rules, layers):
-    print("stick: three tail segments of 0.53 um fit the band, 0.535 um reaches the islands")
-    compile_buf(rules, layers, w_tail=0.53)
+    print("stick: three tail segments of 0.63 um fit the band, 0.635 um reaches the islands")
+    compile_buf(rules, layers, w_tail=0.63)
     with pytest.raises(stick.StickError, match=r"^NW\.d"):
-        compile_buf(rules, layers, w_tail=0.535)
+        compile_buf(rules, layers, w_tail=0.635)
 
 
 def test_four_tail_segments_reach_the_islands(rules, layers):
@@ -286,16 +306,75 @@ def test_other_tails_compile(rules, layers, params):
     width = region(layout, cell, layers, "prBoundary.boundary").bbox().width() / 1000
     print(f"stick: scl_buf_1 with {params} is {width} um wide")
     active = region(layout, cell, layers, "Activ.drawing").merged()
-    assert active.count() == params["tail_segments"] + 1 + 2
+    assert active.count() == params["tail_segments"] + 2 + 2
 
 
 def test_longer_tail_widens_the_cell(rules, layers):
+    print("stick: the band sets the width, so a tail 5 nm past 5.38 um takes another site")
     widths = []
-    for length in (5.335, 5.34):
+    for length in (5.335, 5.38, 5.385):
         cell, layout = compile_buf(rules, layers, l_tail=length)
         widths.append(region(layout, cell, layers, "prBoundary.boundary").bbox().width())
-    print(f"stick: l_tail 5.335 and 5.34 um give {widths[0] / 1000} and {widths[1] / 1000} um")
-    assert widths[1] == widths[0] + round(tech.SITE_WIDTH * 1000)
+    print(f"stick: l_tail 5.335, 5.38 and 5.385 um give {[width / 1000 for width in widths]} um")
+    assert widths[1] == widths[0]
+    assert widths[2] == widths[1] + round(tech.SITE_WIDTH * 1000)
+
+
+# The stacked pair
+
+def test_pair_items_run_in_series():
+    items = buf_1.pair_items("A", "Y_N", 4, 0.5, 2.55)
+    assert items[0] == "TAIL" and items[-1] == "Y_N"
+    gates = items[1:-1]
+    assert len(gates) == 4
+    assert all(isinstance(gate, stick.Gate) and (gate.net, gate.length, gate.contact) == ("A", 0.5, 2.55)
+               for gate in gates)
+
+
+def test_pair_without_segments_fails(rules):
+    print("stick: one pair segment is accepted, none is refused")
+    assert len(buf_1.pair_items("A", "Y_N", 1, 0.5, 2.55)) == 3
+    with pytest.raises(stick.StickError, match="pair_segments"):
+        buf_1.build(rules, pair_segments=0)
+
+
+def test_pair_segments_share_one_diffusion(rules, layers):
+    cell, layout = compile_buf(rules, layers)
+    active = region(layout, cell, layers, "Activ.drawing").merged()
+    gates = region(layout, cell, layers, "GatPoly.drawing") & active
+    contacts = region(layout, cell, layers, "Cont.drawing")
+    segments = buf_1.DEFAULTS["pair_segments"]
+    strips = [strip for strip in active.each() if (gates & db.Region(strip)).count() == segments]
+    print(f"stick: {len(strips)} strips of {segments} gates each")
+    assert len(strips) == 2
+    for strip in strips:
+        box = strip.bbox()
+        assert box.height() == round(buf_1.DEFAULTS["w_pair"] * 1000)
+
+        # Check that contacts stand at the two ends only, one column each
+        inside = contacts & db.Region(strip)
+        columns = sorted({piece.bbox().left for piece in inside.each()})
+        assert len(columns) == 2
+        ends = [columns[0] - box.left, box.right - columns[1]]
+        assert ends == [round(rules.Cnt_c * 1000), round((rules.Cnt_c + rules.Cnt_a) * 1000)]
+        for gate in (gates & db.Region(strip)).each():
+            assert gate.bbox().width() == round(buf_1.DEFAULTS["l_pair"] * 1000)
+
+
+@pytest.mark.parametrize("segments", [2, 3, 5])
+def test_other_pairs_compile(rules, layers, segments):
+    cell, layout = compile_buf(rules, layers, pair_segments=segments)
+    width = region(layout, cell, layers, "prBoundary.boundary").bbox().width() / 1000
+    print(f"stick: scl_buf_1 with {segments} pair segments is {width} um wide")
+    active = region(layout, cell, layers, "Activ.drawing")
+    gates = region(layout, cell, layers, "GatPoly.drawing") & active
+    assert gates.count() == buf_1.DEFAULTS["tail_segments"] + 2 * segments + 2
+
+
+def test_single_pair_segment_has_no_track(rules, layers):
+    print("stick: one pair segment of 0.5 um leaves pin A no Via1 on a track between TAIL and Y_N")
+    with pytest.raises(stick.StickError, match=r"^V1\.c: pin A "):
+        compile_buf(rules, layers, pair_segments=1)
 
 
 # The signed-off cells
@@ -306,13 +385,13 @@ def test_buf_geometry(rules, layers):
     print(f"stick: scl_buf_1 is {box.width() / 1000} by {box.height() / 1000} um")
     assert box.height() == round(tech.ROW_HEIGHT * 1000)
     assert box.width() % round(tech.SITE_WIDTH * 1000) == 0
-    assert box.width() == 23 * round(tech.SITE_WIDTH * 1000)
+    assert box.width() == 21 * round(tech.SITE_WIDTH * 1000)
     islands = region(layout, cell, layers, "NWell.drawing").merged()
     assert islands.count() == 2
     for island in islands.each():
         b = island.bbox()
         print(f"stick: island of {b.width() / 1000} by {b.height() / 1000} um")
-        assert (b.width(), b.height()) == (3570, 1620)
+        assert (b.width(), b.height()) == (2970, 1320)
         assert min(b.left, b.bottom, box.right - b.right, box.top - b.top) >= rules.NW_b1 / 2 * 1000
 
 
@@ -323,11 +402,12 @@ def test_each_island_ties_its_drain_through_a_butted_ntap(rules, layers):
     implant = region(layout, cell, layers, "pSD.drawing")
     contacts = region(layout, cell, layers, "Cont.drawing")
     ntaps = (active & wells) - implant
+    rows = stick.Compiler(rules, {}).contact_rows(0, buf_1.DEFAULTS["w_load"])
     assert ntaps.count() == 2
     for island in wells.each():
         inside = ntaps & db.Region(island)
         assert inside.count() == 1
-        assert contacts.interacting(inside).count() == 3
+        assert contacts.interacting(inside).count() == len(rows)
 
         # Check that the ntap and the load's P+ are one diffusion
         strip = active.interacting(inside)

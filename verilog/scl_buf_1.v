@@ -21,10 +21,10 @@ module scl_buf_1 (
     assign Y = A;
     assign Y_N = ~A;
     specify
-        (A => Y) = (244976, 312931);
-        (A_N => Y) = (244976, 312931);
-        (A => Y_N) = (254272, 323029);
-        (A_N => Y_N) = (254272, 323029);
+        (A => Y) = (226384, 282729);
+        (A_N => Y) = (226384, 282729);
+        (A => Y_N) = (233541, 291043);
+        (A_N => Y_N) = (233541, 291043);
     endspecify
 endmodule
 `endcelldefine

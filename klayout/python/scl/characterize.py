@@ -462,6 +462,7 @@ class Run:
     load: float
     folder: Path
     pdk_root: str
+    options: str = ""
 
     def ramp(self):
         """Duration of a straight input ramp whose slew thresholds lie the slew apart"""
@@ -502,7 +503,7 @@ class Run:
         supplies = cell.supplies(corner)
         lines = [f"* {cell.name} at {corner.name}, slew {self.slew * 1e9:g} ns, load {self.load * 1e15:g} fF, by {GENERATOR}",
                  *model_lines(corner, self.pdk_root),
-                 ".option seed=1",
+                 f".option seed=1 {self.options}".rstrip(),
                  f".temp {corner.temp:g}",
                  f".param vdd={corner.vdd:.9g}",
                  *(f".param {key}={value:.9g}" for key, value in corner.params.items()),
@@ -750,6 +751,11 @@ def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS
         raise CharacterisationError(f"{jobs} jobs cannot run anything")
     config = read_config(config_path)
     every_corner, every_cell = corners(config), cells(config, netlist_dir)
+
+    # Take the configuration's own ngspice options, as signoff's runs do
+    options = config.get("spice", {}).get("options", "")
+    if not isinstance(options, str):
+        raise CharacterisationError(f"spice.options = {options!r} is no string of ngspice options")
     out = Path(out)
 
     # Clear old records and run folders, so that no stale result survives a failure
@@ -760,7 +766,7 @@ def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS
         if cell.logic:
             for (i, slew), (j, load) in itertools.product(enumerate(grids[corner.name]), enumerate(loads)):
                 folder = out / corner.name / cell.name / f"s{i}_l{j}"
-                runs.append(Run(cell, corner, slew * 1e-9, load * 1e-15, folder, pdk_root))
+                runs.append(Run(cell, corner, slew * 1e-9, load * 1e-15, folder, pdk_root, options))
     for run in runs:
         run.deck()
 

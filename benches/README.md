@@ -2,7 +2,7 @@
 
 The benches measure scl_buf_1 for the rows of its datasheet. Each bench is a plain ngspice deck that signoff runs at each corner. The deck instantiates scl_buf_1 by name, feeds it from `{vdd}`, holds it under the ideal replica-bias fixture and prints its figures as `name = number`. Signoff supplies the device models, the temperature, the corner parameters (`vdd`, `vsw` and `iref`) and the cell itself, extracted or from the CDL. The decks therefore hold no `.lib`, `.temp` or default for a corner parameter, and a corner that lacks a parameter stops the run with an ngspice error.
 
-The edges and rate decks drive A and A_N differentially between VDD - vsw and VDD with 10 ns edges, and load Y and Y_N with 10 fF each to VSS. The fixture lines are the text of the `fixture` key of scl_buf_1 in signoff/sg13g2_scl.toml, and tests/test_benches.py fails if a deck's copy differs from it.
+The edges and rate decks drive A and A_N differentially between VDD - vsw and VDD with 10 ns edges, and load Y and Y_N with 10 fF each to VSS. The fixture lines are the text of the `fixture` key of scl_buf_1 in signoff/sg13g2_scl.cells.toml, and tests/test_benches.py fails if a deck's copy differs from it.
 
 You run a bench at one corner with
 
@@ -71,6 +71,38 @@ When the sweep returns other than `points` + 1 points, the deck prints `Error: t
 | parameter | default | use |
 |---|---|---|
 | points | 400 | steps of the sweep over 2 x vsw in A - A_N |
+
+## island_leakage
+
+The island capacitors of the signed-off netlist carry no current, but at 125 °C and 1 nA each island's junction to the substrate leaks a few percent of the tail. island_leakage.py is a `command` bench that puts the kit's junction model back. For each corner and sample it copies $SIGNOFF_NETLIST into $SIGNOFF_DIR and adds, inside the cell's .subckt, one ddnwpsub instance for each island of build/netlist/CELL.islands.json, from the island's net (NWell) to VSS (bn), with a zero-volt source in series that reads its current. The instance takes w and l from the island's bounding box and ab and pb from the island's own area and perimeter, so a notched island leaks by its real outline. The corner diode of ddnwpsub is the same in every instance, so the number of corners does not change the leakage.
+
+The deck includes $SIGNOFF_HEADER, the copied netlist, the cell's `fixture` read from the configuration and the stimulus of scl_buf_1_edges, that is every element and parameter line of benches/scl_buf_1_edges.sp before its `.control`, without the deck's copy of the fixture. It runs the same transient and reads the levels at the same times. The currents are averaged over the last tenth of each input state, because the junction's capacitance turns the timestep's noise into current. The ddnwpsub instances add their own capacitance to the island capacitors, so the bench prints no delay. The deck sets ngspice's gmin to 1e-15 S, because the default 1e-12 S across each of the model's four diodes adds about 4 pA per island at 1 V, which is all of the current at 25 °C and a tenth of it at 125 °C. You run it with
+
+    signoff sim signoff/sg13g2_scl.toml island_leakage --corner ss
+
+| figure | unit | meaning |
+|---|---|---|
+| swing_ut | U_T | static swing at Y, as in scl_buf_1_edges, with the junctions in place |
+| swing_mv | mV | the same swing in millivolts |
+| idd_na | nA | current through Vcell in the greater static state, island leakage included |
+| vbn_mv | mV | the tail bias that the fixture sets |
+| drift_mv | mV | drift of the levels, as in scl_buf_1_edges |
+| leak_NET_pa | pA | leakage of the island on net NET into the substrate, in its greater static state |
+| leak_total_pa | pA | leakage of all islands together, in the greater static state |
+
+The bench exits with status 1 and an `Error:` line, and prints no figure, when an input is missing or garbled (the island record, the netlist, the header, the fixture, or a stimulus deck that does not hold the configuration's fixture), when an island's net or VSS is not a net of the cell's .subckt, when ngspice fails or a measure is missing, and when the levels drift by more than `drift_limit`. An island whose record says it is a rectangle (four corners) must agree with its bounding box within 0.1%, and no island may hold more area than its bounding box or less edge.
+
+| option | default | use |
+|---|---|---|
+| --cell | scl_buf_1 | cell whose .subckt receives the junctions |
+| --config | signoff/sg13g2_scl.toml | configuration that holds the cell's fixture |
+| --islands | build/netlist/{cell}.islands.json | island record |
+| --stimulus | benches/scl_buf_1_edges.sp | deck whose stimulus is used |
+| --substrate | VSS | net of the junctions' substrate side |
+
+At 1 nA and ss the output needs longer than the 50 us that the 1 nA rows of scl_buf_1_edges give it to settle with the junctions in place, so the rows of this bench run at `hold = 1e-4`.
+
+tests/test_island_leakage.py runs the bench on a test netlist whose ddnwpsub is replaced by a fixed current per um² and per um of edge (tests/cases/leakage/known_junction.lib, a deliberate stand-in) and reads that current back for two unequal islands and for a notched one. With the kit's ddnwpsub it checks that an island at ss reads between the current of a lone junction at the low output level and at VDD, and that the islands read under 0.1 pA at tt.
 
 ## Running a deck without signoff
 
