@@ -4,7 +4,7 @@ Design review
 This table holds every finding of the reviews of the plan and of the work on the cells so far: the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R12 are the
 findings of "Design review of the architecture" (the plan's first review and its review of the
-island-junction change). S1 to S5 are the five cases of the second review of the plan. W1 to W8 were found
+island-junction change). S1 to S5 are the five cases of the second review of the plan. W1 to W12 were found
 while the library moved to its own netlist with island junctions.
 
 The first review gave R1 to R7 no severity, and the second review gave its cases none. Their severity here
@@ -129,8 +129,8 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
    * - W2
      - Compact islands save little, because the corner term of ddnwpsub is fixed for every instance.
      - low
-     - None is possible in the layout. Butted ties and the smaller loads of W3 shrink each island from
-       3.795 by 1.62 um to ISLAND_NEW, which removes CAP_SAVED of its capacitance.
+     - None is possible in the layout. Butted ties shrink each island from 3.795 by 1.62 um to 3.57 by
+       1.62 um (8.23 to 8.05 fF at 0.977 V), and the smaller loads of W3 to 2.97 by 1.32 um (7.33 fF).
      - The README's area and delay table.
    * - W3
      - At 1 nA and 125 °C the on input device works in its linear region (V_DS of 3.3 mV), so the off
@@ -143,7 +143,7 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
    * - W4
      - The island capacitors take the delay at 100 nA and ss past its 40 ns bound.
      - medium
-     - DELAY100_FIX
+     - The smaller loads and islands of W3 bring it back to 39.8 ns, with 0.4% of margin.
      - Row buf_delay_100na.
    * - W5
      - signoff's logic check has no ``at``, so it ran at 10 nA only, and at 1 nA the step of 2 us was
@@ -170,3 +170,31 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - None needed. The written value errs high, by 0.3% for scl_buf_1's island and by up to 14% for a
        20 by 20 um well at 125 °C.
      - tests/test_islands.py compares the written value with ngspice at both corners' temperatures.
+   * - W9
+     - With signoff's KLU solver, ngspice stalled at a 10 ps step on one arcs transient at ss and one at
+       tt_1na, for more than 20 minutes each, where the sparse solver took under a second.
+     - medium
+     - Both configurations pass ``rshunt=1e15`` (1 fA per volt on each node) through ``[spice] options``,
+       and the characteriser takes the same options. The stall is a numerical one: removing any small
+       capacitor also ended it, so a later cell can meet it again.
+     - The arcs check of both runs. tests/test_characterize.py for the options.
+   * - W10
+     - The Verilog model carries the delays of the 10 nA typical Liberty, which lie outside the 1 nA tables.
+     - low
+     - None in this landing. A gate-level simulation at another current takes its delays from that
+       corner's Liberty (SDF), not from the model.
+     - signoff's liberty check of the range run, which passes.
+   * - W11
+     - tests/test_benches.py runs the decks on the committed CDL, so it passes while the committed CDL and
+       the fixture describe different devices.
+     - low
+     - None in this landing. signoff's spec rows run the decks on the extracted cell, and ``rebuilt`` holds
+       the committed CDL to the schematic.
+     - The whole run (rebuilt, spec).
+   * - W12
+     - Liberty's internal energy of every output edge is negative (−0.5 to −72 fJ), because the
+       characteriser subtracts the load's C·VDD²/2 while an SCL output swings only V_SW.
+     - low
+     - None needed. A power tool adds C·VDD²/2 for each output edge, so the sum is the energy that the
+       supply really gives, which is near zero beyond the standing current.
+     - signoff's arcs check, which compares each pin's energy within a factor of 1.35.

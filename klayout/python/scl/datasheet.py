@@ -56,7 +56,8 @@ def table(values, version, verdict, not_run, run_name):
         raise DatasheetError(f"the run left out {', '.join(not_run)}: the datasheet needs a whole run")
     lines = [
         f"From the whole run `signoff run signoff/sg13g2_scl.toml` ({run_name}, signoff {version}, "
-        f"verdict {verdict}), after extraction, under the ideal replica fixture at IREF = 10 nA.",
+        f"verdict {verdict}), on the library's own netlist (extraction with island junctions), under the ideal "
+        f"replica fixture at IREF = 10 nA.",
         "",
         "| cell | figure | tt (1.20 V, 25 °C) | ss (1.08 V, 125 °C) | unit |",
         "|---|---|---|---|---|",

@@ -18,6 +18,15 @@ VDD and VDD − V_SW, with V_SW = 6 U_T at each corner (0.154 V at 25 °C, 0.206
 rails of a row. They are made by a replica bias for each slice and join from cell to cell by abutment, as the supply
 rails do.
 
+| Liberty | corner | IREF |
+|---|---|---|
+| lib/sg13g2_scl_tt.lib, lib/sg13g2_scl_ss.lib | tt (1.20 V, 25 °C), ss (1.08 V, 125 °C) | 10 nA |
+| lib/sg13g2_scl_tt_1na.lib, lib/sg13g2_scl_ss_1na.lib | the same | 1 nA |
+| lib/sg13g2_scl_tt_100na.lib, lib/sg13g2_scl_ss_100na.lib | the same | 100 nA |
+
+Every Liberty file describes the cells after extraction, with the island junctions, under the ideal replica
+fixture. The Verilog models in verilog/ carry the delays of the 10 nA typical Liberty.
+
 ## Set-up
 
 You need the tools of the `chip` machine on PATH (ngspice 45, Magic, Netgen, KLayout, OpenROAD with OpenSTA, Yosys),
@@ -29,11 +38,12 @@ Two commands build and test everything:
 
 | command | does |
 |---|---|
-| `make` | creates the venvs under build/, writes the schematic netlists, compiles the layouts to build/gds, writes LEF, extracts the cells with `signoff extract`, characterises them in ngspice, writes Liberty and Verilog, and prints the datasheet table |
-| `make test` | `make`, then pytest, then `signoff run signoff/sg13g2_scl.toml` whole, then prints signoff/pending |
+| `make` | creates the venvs under build/, writes the schematic netlists, compiles the layouts to build/gds, writes LEF, extracts the cells with `signoff extract`, adds the island junctions (build/netlist), characterises the cells in ngspice at 10 nA and at the range corners, writes Liberty and Verilog, and prints the datasheet table |
+| `make test` | `make`, then pytest, then `signoff run` whole on signoff/sg13g2_scl.toml and on signoff/sg13g2_scl_range.toml, then prints signoff/pending |
 
 The views that `make` writes go to build/. The committed views in cdl/, lef/, lib/ and verilog/ must equal them,
 which signoff's check `rebuilt` enforces. After a change that moves a view, run `make update` and commit the result.
+It copies the schematic netlists first, because the extraction matches each layout against the committed CDL.
 CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test` with an empty HOME.
 
 To place the cells in KLayout, start it with the kit's folder and this tree's klayout/ folder on KLAYOUT_PATH:
@@ -53,30 +63,96 @@ the PCells and the batch build.
 | decision | value | reason |
 |---|---|---|
 | site | scl_site, 0.48 um wide, 6.30 um high | the kit's Metal2 pitch, so the kit's vertical tracks serve |
-| row height | 6.30 um (15 Metal1 tracks of 0.42 um) | from the bottom: VSS rail, VBN rail, one band of NMOS strips (1.35 to 3.35 um), one row of NWell islands (3.68 to 5.30 um), VBP rail, VDD rail. The plan's 5.04 um held the first sizing, but mismatch needs a 2u/4u tail and 1u/2u loads (see the document "Second review cases", case 1), and a 2 um tail below islands for 1 um loads needs at least 6.18 um, so the row grows to the next whole track |
+| row height | 6.30 um (15 Metal1 tracks of 0.42 um) | from the bottom: VSS rail, VBN rail, the NMOS band (1.35 to 3.67 um in scl_buf_1), one row of NWell islands (3.98 to 5.30 um), VBP rail, VDD rail. The plan's 5.04 um held the first sizing, but mismatch needs a tail of 8 um² of gate, which does not fit under the islands in 5.04 um |
 | supply rails | Metal1, 0.62 um, centred on the row edges | rows flip and share rails. The plan's 0.44 um was widened, because VSS and VDD reach the tail and load sources through a Metal2 jumper across the bias rail, and a Via1 on the rail whose Metal2 keeps half of M2.b (0.105 um) inside the cell needs 0.31 um of rail inside the cell |
 | bias rails | Metal1, 0.20 um, VBN centred 0.63 um above VSS, VBP centred 0.63 um below VDD | 0.22 um (M1.e) from the wide supply rails. The tail and load gates take their contacts inside the rail, so no wire leaves it |
-| NWell islands | one island for each load, 3.795 by 1.62 um in scl_buf_1, tied to that load's drain by an ntap inside it | bulk tied to drain. Islands keep at least 0.9 um (half of NW.b1) from every cell edge, so any two cells abut in any flip, and 2.13 um from each other |
-| supply crossings | three Metal2 jumpers in scl_buf_1 (one for VSS, one for each load's VDD), under OBS in the LEF | Metal1 cannot cross the bias rails. Each jumper keeps 0.105 um from the row edge |
+| tail | three series segments of 0.5u/5.335u, stacked in the NMOS band with one gate over all three | a tail of W/L near 1/32 carries less than 1 nA with its gate at VSS at 125 °C, so the replica can set VBN above VSS at IREF = 1 nA. Drawn straight it would widen the cell to about 45 sites |
+| input pair | each input device four series segments of 0.5u/0.5u in one strip, with no contact between them | the short segments carry the kit's higher halo threshold, which keeps the on device out of its linear region at 1 nA and 125 °C (see "1 nA at 125 °C" below) |
+| NWell islands | one island for each load, 2.97 by 1.32 um in scl_buf_1, its drain butted against the ntap that ties the island to it | bulk tied to drain. Islands keep at least 0.9 um (half of NW.b1) from every cell edge, so any two cells abut in any flip, and 2.34 um from each other. The butted tie keeps its own contact, because the kit's LU.a counts an ntap only where it has one |
+| supply crossings | Metal2 jumpers for VSS and for each load's VDD, under OBS in the LEF | Metal1 cannot cross the bias rails. Each jumper keeps 0.105 um from the row edge |
 | pins | Metal1, each signal pin holding a Via1 on a Metal2 track (x = 0.24 + k·0.48 um) | the compiler refuses a pin with no such place |
 | substrate ties | none in the logic cells. scl_tap carries a pSD tie centred on the VSS rail, symmetric about the row edge | flipped rows merge the ties of aligned tap columns |
-| tap spacing | tap columns aligned across all rows, 81 sites (38.88 um) apart, the first column within 20 um of each row end | LU.b (20 um from any N+Activ to a pSD tie) is measured in the plane. 38.88 um is the largest site multiple under 40 um minus the tap width (0.96 um). The NMOS band lies at most 3.35 um above the tap's rail, so the farthest N+Activ is about 19.4 um from a tie |
+| tap spacing | tap columns aligned across all rows, 81 sites (38.88 um) apart, the first column within 20 um of each row end | LU.b (20 um from any N+Activ to a pSD tie) is measured in the plane. 38.88 um is the largest site multiple under 40 um minus the tap width (0.96 um). The NMOS band lies at most 3.67 um above the tap's rail, so the farthest N+Activ is about 19.8 um from a tie |
 
-scl_buf_1 is 24 sites wide, 11.52 by 6.30 um, so 72.58 um². That is 10.0 times the kit's sg13g2_buf_1 (7.26 um²).
-The width comes from the two islands, each with its own tie, which must keep NW.b1 from each other and from any
-neighbour's islands, and the height from the tail that mismatch needs. scl_tap is 2 sites wide (6.05 um²).
+The PCell scl_buf_1 takes these parameters. Each length and width is that of one segment, so the defaults give a
+tail of 0.5u/16.005u and input devices of 0.5u/2u. The cell widens on the site grid when a sizing needs it.
+
+| parameter | default | meaning |
+|---|---|---|
+| w_tail, l_tail | 0.5, 5.335 um | width and length of one tail segment |
+| tail_segments | 3 | tail segments in series |
+| w_pair, l_pair | 0.5, 0.5 um | width and length of one segment of each input device |
+| pair_segments | 4 | segments in series in each input device |
+| w_load, l_load | 0.7, 1.4 um | width and length of each load |
+
+scl_buf_1 is 21 sites wide, 10.08 by 6.30 um, so 63.50 um². scl_tap is 2 sites wide (6.05 um²). The width is set
+by the NMOS band: the tail (6.02 um) and one strip of the input pair (3.22 um) side by side.
+
+### Island junctions
+
+Each load's island is a junction to the substrate on Y or Y_N, and Magic's extraction with the kit's rules gives no
+well capacitance. The kit has no model of a plain NWell-to-substrate junction. Its nearest is ddnwpsub in the kit's
+diodes.lib, the junction of the isolation box around an isolated NMOS. That is also an n-type region on the p
+substrate, so its area and perimeter terms serve for a plain island. It has a third term, a
+fixed 14.4 um of equivalent perimeter for every instance, which models the box's corners. The library keeps that
+corner term, because it cannot tell how much of it a plain island has and the term errs on the side of more
+delay.
+
+The library therefore signs off on a netlist of its own, build/netlist/CELL.spice. `make netlist` runs scl.islands,
+which measures each island's area, perimeter and corners in the cell's GDS, follows its ntap to the labelled net,
+and adds to the netlist of `signoff extract` one capacitor from that net to VSS. The capacitor holds all three
+terms of ddnwpsub, read from the kit's model file, at the net's mid-swing reverse bias, VDD − V_SW/2. One netlist
+serves both corners, so the value is taken at the lower bias (0.977 V at ss), which gives the larger capacitance.
+The model's temperature scaling is left out, which errs high by 0.3% for these islands at 125 °C.
+
+| island of scl_buf_1 | area | perimeter | corner term | total at 0.977 V | total at 1.123 V |
+|---|---|---|---|---|---|
+| 2.97 by 1.32 um, on Y and on Y_N | 0.16 fF | 3.10 fF | 4.06 fF | 7.33 fF | 7.13 fF |
+
+The characteriser and every signoff check simulate this netlist, so Liberty, logic, arcs and spec all see the
+junctions. The capacitor carries no leakage, so the bench island_leakage puts ddnwpsub itself on every island
+at 1 nA (see Verification). tests/test_islands.py compares the written value with ngspice's small-signal
+capacitance of ddnwpsub at two island sizes and both corners, within 5%, so that the fixed corner term is checked
+on its own.
+
+The corner term is more than half of each island's capacitance. This table gives the delay at 10 fF, greater edge,
+on this landing's drawing with three netlists: Magic's extraction alone (`-D netlist=`), build/netlist with each
+island capacitor cut to its area and perimeter terms, and build/netlist as signed off. Each figure comes from
+`signoff sim signoff/sg13g2_scl.toml scl_buf_1_edges --samples 0` at commit 36cb722.
+
+| netlist | 10 nA, tt | 10 nA, ss | 1 nA, ss | 100 nA, ss |
+|---|---|---|---|---|
+| Magic's extraction alone | 194.3 ns | 240.2 ns | 2425 ns | 26.8 ns |
+| with island capacitors, area and perimeter terms | 236.2 ns | 291.5 ns | 2924 ns | 32.6 ns |
+| with island capacitors, all three terms (signed off) | 288.3 ns | 355.3 ns | 3542 ns | 39.8 ns |
+
+### Area and delay against the first landing
+
+Compact islands save less than their area suggests, because the corner term does not shrink. Most of the gain
+below came from the smaller loads, whose gate-to-bulk capacitance sits on the outputs.
+
+| drawing | area | delay at 10 fF, tt | delay at 10 fF, ss | run |
+|---|---|---|---|---|
+| first landing: 24 sites, tail 2u/4u, pair 1u/1u, loads 1u/2u, no island junctions | 72.58 um² | 224.9 ns | 264.4 ns | the first landing's datasheet run (commit e24a86f) |
+| first landing, with 8.22 fF of island junction on each output | 72.58 um² | 330.0 ns | 389.6 ns | `signoff sim` of the first landing's views with two island capacitors, a scratch run of this landing |
+| butted ties and folded tail: 23 sites, 3.57 by 1.62 um islands of 8.05 fF | 69.55 um² | 320.0 ns | 385.1 ns | `signoff sim` of the views of commit 94c2f14, a scratch run of this landing |
+| this landing: 21 sites, stacked pair, 0.7u/1.4u loads, 2.97 by 1.32 um islands of 7.33 fF | 63.50 um² | 288.3 ns | 355.3 ns | the datasheet run below |
+| the kit's sg13g2_buf_1 | 7.26 um² | 0.076 ns | 0.116 ns | the kit's typical and slow Liberty, at its fastest input slew (18.6 ps) and 10 fF, linear between its 1 fF and 23.4 fF columns |
+
+scl_buf_1 is 8.7 times the area of sg13g2_buf_1 and some 3,800 times slower at 10 fF and tt. It draws 12 nW at any rate,
+because its tail current flows at all times, and its supply current does not move when it switches.
 
 ## Datasheet
 
 <!-- datasheet begin: generated by scl.datasheet from a whole signoff run; do not edit -->
-From the whole run `signoff run signoff/sg13g2_scl.toml` (make test by .ci/run in a clean clone on 2026-12-20, commit e24a86f, signoff 1.6c, verdict OPEN), after extraction, under the ideal replica fixture at IREF = 10 nA.
+From the whole run `signoff run signoff/sg13g2_scl.toml` (make test by .ci/run under taskset -c 0,1 in a clean clone on 2026-12-20, commit 36cb722, signoff 1.6c, verdict OPEN), on the library's own netlist (extraction with island junctions), under the ideal replica fixture at IREF = 10 nA.
 
 | cell | figure | tt (1.20 V, 25 °C) | ss (1.08 V, 125 °C) | unit |
 |---|---|---|---|---|
-| scl_buf_1 | swing at Y | 5.92 | 5.85 | U_T |
-| scl_buf_1 | supply current | 10.00 | 10.01 | nA |
-| scl_buf_1 | delay at 10 fF, greater edge | 224.9 | 264.4 | ns |
-| scl_buf_1 | maximum rate (square wave) | 0.673 | 0.533 | MHz |
+| scl_buf_1 | swing at Y | 5.92 | 5.92 | U_T |
+| scl_buf_1 | supply current | 10.00 | 10.00 | nA |
+| scl_buf_1 | delay at 10 fF, greater edge | 288.3 | 355.3 | ns |
+| scl_buf_1 | maximum rate (square wave) | 0.523 | 0.422 | MHz |
 <!-- datasheet end -->
 
 The swing is measured at Y and stated in U_T at the corner's own temperature. The supply current is the cell's own,
@@ -84,18 +160,19 @@ without the fixture. The delay runs from the middle of the input swing to the mi
 on each output, and the greater edge is given. The maximum rate is the highest square-wave frequency at which the
 output still reaches 90% of its static swing.
 
-For comparison, the kit's sg13g2_buf_1 at the typical corner switches in about 0.08 ns at 10 fF and leaks about
-110 pW (its typical Liberty). scl_buf_1 is some 3,000 times slower, and it draws 12 nW at any rate, because its tail
-current flows at all times. What it gives in return is a supply current that does not move when it switches.
+For comparison, the kit's sg13g2_buf_1 switches in 0.076 ns at 10 fF at the typical corner and leaks about 110 pW
+(its typical Liberty). The table "Area and delay against the first landing" sets the two side by side.
 
 ## Verification
 
 signoff/sg13g2_scl.toml is of kind cells for the kit ihp-sg13g2, with the corners tt (1.20 V, 25 °C) and ss
-(1.08 V, 125 °C) in signoff/sg13g2_scl.limits.toml. It runs drc, abutment, lvs, pex, lef, original, routed, logic,
-liberty, arcs, spec, rebuilt, goals and faults. Logic, arcs, the characterisation and the datasheet benches all see
-the cell under the same ideal replica-bias fixture, the `fixture` text of scl_buf_1: two slow ideal servos, fed from
-a supply of their own, set VBN so that a replica tail carries IREF at the gate's own tail voltage, and VBP so that a
-replica half-gate sits at VDD − V_SW.
+(1.08 V, 125 °C) in signoff/sg13g2_scl.limits.toml. The cells, their fixture and the tap's bench are in
+signoff/sg13g2_scl.cells.toml, which both configurations include. It runs drc, abutment, lvs, pex, lef, original,
+routed, logic, liberty, arcs, spec, rebuilt, goals and faults, on the library's own netlist (`extracted`, see
+"Island junctions"). Logic, arcs, the characterisation and the datasheet benches all see the cell under the same
+ideal replica-bias fixture, the `fixture` text of scl_buf_1: two slow ideal servos, fed from a supply of their own,
+set VBN so that a replica tail carries IREF at the gate's own tail voltage, and VBP so that a replica half-gate
+sits at VDD − V_SW. The replica holds four of the cell's devices in parallel (m=4 on every series segment).
 
 Besides the datasheet rows, the specification holds scl_buf_1 to these rows after extraction:
 
@@ -104,19 +181,79 @@ Besides the datasheet rows, the specification holds scl_buf_1 to these rows afte
 | buf_swing_mismatch, buf_tail_mismatch, buf_offset_mismatch | with the kit's mismatch models in the cell and in the fixture's replica (30 fixed seeds at tt): swing at least 4 U_T, current 7.3 to 13.7 nA and input offset within 25.7 mV (1 U_T) in every sample |
 | buf_offset | input offset within 1 mV without mismatch |
 | buf_*_1na, buf_*_100na | swing, current and delay at IREF = 1 nA and 100 nA at both corners, and VBN at or above VSS at 1 nA |
+| leak_*_1na | swing, current and VBN at IREF = 1 nA at both corners with the kit's ddnwpsub on every island (bench island_leakage), so that the islands' leakage is judged at 125 °C. The islands' leakage itself (68 pA at ss) is a recorded row only |
 
 The stated output levels of `levels` are written with the corner parameter `vsw` (for example `vdd - 0.9*vsw`), so
 the logic check follows the swing's proportionality to absolute temperature at each corner.
 
+signoff/sg13g2_scl_range.toml signs off the bias range. It is of kind models, with the corners tt_1na, ss_1na,
+tt_100na and ss_100na of signoff/sg13g2_scl_range.limits.toml (tt and ss at IREF = 1 nA and 100 nA), and runs
+logic, liberty, arcs, spec (the tap's rows) and rebuilt on the same cells, fixture and netlist. The drawn checks
+stay with the main configuration. Each range corner has its own Liberty, lib/sg13g2_scl_CORNER.lib, whose slew
+index is scaled as 1/IREF from the one at 10 nA (100 ns to 40 us at 1 nA, 1 ns to 400 ns at 100 nA). signoff takes
+the logic check's step from each corner's Liberty, about 30 us at 1 nA. You run it with `make signoff-range`, and
+`make test` runs both configurations.
+
+Both configurations pass `rshunt=1e15` to ngspice through `[spice] options`, and the characteriser uses the same
+options. With signoff's KLU solver, one arcs transient of scl_buf_1 at ss and one at tt_1na stalled at a 10 ps step
+for more than 20 minutes, while ngspice's sparse solver finished the same deck in under a second. The shunt of
+1 fA per volt on each node ended both stalls and moves no figure measurably.
+
 | planted fault | patch | must fail |
 |---|---|---|
-| load NWell tied to VDD | tests/faults/load_nwell_to_vdd.patch wires the Y_N island's tie to VDD through a Metal2 jumper | lvs |
+| load NWell tied to VDD | tests/faults/load_nwell_to_vdd.patch takes the butted tie off the Y_N load, gives that island an ntap of its own and wires it to VDD through a Metal2 jumper | lvs |
 
-The project's own pytest suite covers the stick compiler, the schematic netlists, the LEF, Liberty and Verilog
-writers, the characteriser's measurements, the benches, the hand calculation of the delay at large loads, and the
-datasheet table.
+The project's own pytest suite covers the stick compiler, the schematic netlists, the island measurement and its
+junction model, the LEF, Liberty and Verilog writers, the characteriser's measurements, the benches (the leakage
+bench among them), the hand calculation of the delay at large loads, and the datasheet table.
+
+### 1 nA at 125 °C
+
+At IREF = 1 nA and ss the first sizing (tail 2u/4u, pair 1u/1u, loads 1u/2u) missed two rows: VBN at −68 mV and a
+swing of 5.37 U_T. Runs that removed one cause at a time, on operating points of the first sizing with ddnwpsub on
+both islands (scratch runs of this landing), split the loss of 0.77 U_T:
+
+| cause | share of the loss |
+|---|---|
+| the off input device's channel current | 85% |
+| the islands' leakage | 7% |
+| the load's source junction, forward-biased by V_SW inside its island | 5% |
+| the fixture's servo error | 2% |
+| the NMOS drain and source junctions | under 1% |
+
+The off device carried 7.6% of the tail where exp(−V_SW/(n·U_T)) gives 0.6%. At 1 nA and 125 °C the on device
+needs only 0.199 V of V_GS, so the tail node sat 3.3 mV below the low output and the on device worked in its
+linear region. The tail node then rose until the off device took the rest. Three recorded attempts, each on a
+scratch netlist with the first layout's wiring and 8.2 fF on each output, led to the drawn sizing:
+
+| attempt | sizing | swing at 1 nA, ss | delay at 10 fF, 10 nA, ss | delay at 10 fF, 100 nA, ss |
+|---|---|---|---|---|
+| 1 | tail 3 × 0.5u/5.335u in series, pair 1u/1u, loads 1u/2u | 5.36 U_T (missed) | 403.9 ns (missed) | 46.4 ns (missed) |
+| 2 | as 1, each input device 4 × 0.5u/0.3u in series | 5.90 U_T | 424.2 ns (missed) | 47.3 ns (missed) |
+| 3 | as 1, each input device 4 × 0.5u/0.5u in series, loads 0.7u/1.4u | 5.88 U_T | 384.7 ns | 42.7 ns (missed) |
+
+The folded tail sets VBN to +65 mV. The stacked pair's higher threshold lowers the tail node, so the on device
+sees 25 mV of V_DS and the off branch falls to 1.3% of the tail. The smaller loads win back the delay of the stack,
+and their smaller islands brought the 100 nA delay under its bound once drawn. The drawn cell reads these figures in the datasheet
+run:
+
+| row | tt | ss | bound |
+|---|---|---|---|
+| buf_swing_1na | 5.91 U_T | 5.88 U_T | 5.5 to 6.5 U_T |
+| leak_swing_1na (with ddnwpsub on both islands) | 5.91 U_T | 5.87 U_T | 5.5 to 6.5 U_T |
+| buf_vbn_1na | 128.8 mV | 65.1 mV | at least 0 |
+| leak_supply_current_1na | 1.000 nA | 1.069 nA | 0.9 to 1.1 nA |
+| buf_delay_100na | 32.0 ns | 39.8 ns | at most 40 ns |
+| buf_swing_mismatch (30 seeds, tt) | 4.36 to 7.02 U_T | | at least 4 U_T |
+| buf_offset_mismatch (30 seeds, tt) | −13.0 to +20.0 mV | | within 25.7 mV |
+
+Two margins are thin: the delay at 100 nA and ss (0.4%) and the current at 1 nA and ss with the islands' leakage
+(3%, of which 68 pA is the islands' own). The replica of scl_rbias must keep its loads in islands tied to their drains as the cell
+does: with the junction in the cell but not in the replica, the swing at 1 nA and ss falls to 5.43 U_T.
 
 ## CI time
 
-`taskset -c 0,1 bash .ci/run` in a clean clone of this landing (commit 16494ff), with an empty HOME, took 3.4 minutes
-of wall time on two cores (202 s, so at most 6.7 core-minutes against the budget of 100). It ends with SIGNOFF OPEN.
+`taskset -c 0,1 bash .ci/run` in a clean clone of this landing (commit 36cb722), with an empty HOME, took 13.9
+minutes of wall time on two cores (836 s, so at most 27.9 core-minutes against the budget of 100). The
+characterisation took 161 s at 10 nA and 315 s at the range corners on two processes, and pytest 106 s. Both
+signoff runs end it, with SIGNOFF OPEN (routed) and SIGNOFF PASS.
