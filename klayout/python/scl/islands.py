@@ -182,13 +182,7 @@ def read_junction(path=None):
         raise IslandError(f"{path} is no SPICE text") from None
 
     # Find the subcircuit
-    start = next((i for i, line in enumerate(lines)
-                  if re.match(rf"(?i)\.subckt\s+{MODEL}(\s|$)", line)), None)
-    if start is None:
-        raise IslandError(f"{path} has no .subckt {MODEL}")
-    end = next((i for i in range(start + 1, len(lines)) if re.match(r"(?i)\.ends\b", lines[i])), None)
-    if end is None:
-        raise IslandError(f"{path}: .subckt {MODEL} has no .ends")
+    start, end = subckt_span(lines, MODEL, path)
     ports = [word for word in lines[start].split()[2:] if "=" not in word]
     if len(ports) != 2:
         raise IslandError(f"{path}: .subckt {MODEL} has ports {' '.join(ports)}, not two")
