@@ -30,6 +30,15 @@ def compile_buf(rules, layers, **params):
     return stick.Compiler(rules, layers).compile(buf_1.build(rules, **params), layout), layout
 
 
+def compile_compact(rules, layers, **params):
+    layout = build.make_layout()
+    return stick.Compiler(rules, layers).compile(buf_1.compact(rules, **params), layout), layout
+
+
+def floorplan(rules, **params):
+    return "spread" if buf_1.build(rules, **params).bars else "compact"
+
+
 def region(layout, cell, layers, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layers[name])))
 
@@ -103,14 +112,16 @@ def test_gate_length_at_and_past_gat_a(rules):
 
 
 def test_cell_refuses_a_short_pair_gate(rules, layers):
-    with pytest.raises(stick.StickError, match=r"^Gat\.a"):
+    with pytest.raises(stick.StickError, match=r"^range: l_pair .*Gat\.a"):
         compile_buf(rules, layers, l_pair=round(rules.Gat_a - 0.005, 3))
 
 
-def test_cell_refuses_gate_pads_that_collide(rules, layers):
-    print("stick: pair gates at Gat.a squeeze their contact pads together, which Gat.b refuses")
+def test_compact_pads_collide_and_the_cell_spreads(rules, layers):
+    print("stick: pair gates at Gat.a squeeze the compact floorplan's pads together, so the cell spreads")
     with pytest.raises(stick.StickError, match=r"^Gat\.b"):
-        compile_buf(rules, layers, l_pair=rules.Gat_a)
+        compile_compact(rules, layers, l_pair=rules.Gat_a)
+    compile_buf(rules, layers, l_pair=rules.Gat_a)
+    assert floorplan(rules, l_pair=rules.Gat_a) == "spread"
 
 
 def test_off_grid_size_fails(rules, layers):
@@ -128,17 +139,20 @@ def test_strip_too_narrow_for_a_contact(rules):
 
 
 def test_load_too_wide_for_the_island(rules, layers):
-    print("stick: a load of 1.1 um fits above the band, 1.105 um brings its island within NW.d of the tail")
-    compile_buf(rules, layers, w_load=1.1)
+    print("stick: a compact load of 1.1 um fits above the band, 1.105 um brings its island within NW.d of the tail")
+    compile_compact(rules, layers, w_load=1.1)
     with pytest.raises(stick.StickError, match=r"^NW\.d"):
-        compile_buf(rules, layers, w_load=1.105)
+        compile_compact(rules, layers, w_load=1.105)
+    compile_buf(rules, layers, w_load=1.105)
 
 
 def test_pair_too_wide_reaches_the_island(rules, layers):
-    print("stick: pair strips of 0.635 um fit the band, 0.64 um take a second contact row and reach the island")
-    compile_buf(rules, layers, w_pair=0.635)
+    print("stick: compact pair strips of 0.635 um fit the band, 0.64 um reach the island, so the cell spreads")
+    compile_compact(rules, layers, w_pair=0.635)
     with pytest.raises(stick.StickError, match=r"^NW\.d"):
-        compile_buf(rules, layers, w_pair=0.64)
+        compile_compact(rules, layers, w_pair=0.64)
+    assert floorplan(rules, w_pair=0.635) == "compact"
+    assert floorplan(rules, w_pair=0.64) == "spread"
 
 
 def test_island_near_the_edge_fails(rules, layers):
@@ -288,21 +302,23 @@ def test_tail_without_segments_fails(rules):
 
 
 def test_tail_segments_fill_the_band(rules, layers):
-    print("stick: three tail segments of 0.63 um fit the band, 0.635 um reaches the islands")
-    compile_buf(rules, layers, w_tail=0.63)
+    print("stick: three compact tail segments of 0.63 um fit the band, 0.635 um reaches the islands")
+    compile_compact(rules, layers, w_tail=0.63)
     with pytest.raises(stick.StickError, match=r"^NW\.d"):
-        compile_buf(rules, layers, w_tail=0.635)
+        compile_compact(rules, layers, w_tail=0.635)
+    assert floorplan(rules, w_tail=0.635) == "spread"
 
 
 def test_four_tail_segments_reach_the_islands(rules, layers):
     with pytest.raises(stick.StickError, match=r"^NW\.d"):
-        compile_buf(rules, layers, tail_segments=4)
+        compile_compact(rules, layers, tail_segments=4)
+    compile_buf(rules, layers, tail_segments=4)
 
 
 @pytest.mark.parametrize("params", [{"tail_segments": 2}, {"tail_segments": 1, "w_tail": 2.0, "l_tail": 4.0},
                                     {"tail_segments": 3, "l_tail": 8.0}])
 def test_other_tails_compile(rules, layers, params):
-    cell, layout = compile_buf(rules, layers, **params)
+    cell, layout = compile_compact(rules, layers, **params)
     width = region(layout, cell, layers, "prBoundary.boundary").bbox().width() / 1000
     print(f"stick: scl_buf_1 with {params} is {width} um wide")
     active = region(layout, cell, layers, "Activ.drawing").merged()
@@ -361,7 +377,7 @@ def test_pair_segments_share_one_diffusion(rules, layers):
             assert gate.bbox().width() == round(buf_1.DEFAULTS["l_pair"] * 1000)
 
 
-@pytest.mark.parametrize("segments", [2, 3, 5])
+@pytest.mark.parametrize("segments", [1, 2, 3])
 def test_other_pairs_compile(rules, layers, segments):
     cell, layout = compile_buf(rules, layers, pair_segments=segments)
     width = region(layout, cell, layers, "prBoundary.boundary").bbox().width() / 1000
@@ -372,9 +388,10 @@ def test_other_pairs_compile(rules, layers, segments):
 
 
 def test_single_pair_segment_has_no_track(rules, layers):
-    print("stick: one pair segment of 0.5 um leaves pin A no Via1 on a track between TAIL and Y_N")
+    print("stick: one compact pair segment of 0.5 um leaves pin A no Via1 on a track, so the cell spreads")
     with pytest.raises(stick.StickError, match=r"^V1\.c: pin A "):
-        compile_buf(rules, layers, pair_segments=1)
+        compile_compact(rules, layers, pair_segments=1)
+    assert floorplan(rules, pair_segments=1) == "spread"
 
 
 # The signed-off cells
@@ -448,6 +465,8 @@ top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
 top.flatten(True)
 ly.write(OUT)
 bad = ly.create_cell("scl_buf_1", "SG13G2_SCL", {"l_pair": 0.125})
+wide = ly.create_cell("scl_buf_1", "SG13G2_SCL", {"w_tail": 4.0})
+print("wide shapes", sum(wide.shapes(i).size() for i in ly.layer_indexes()))
 print("names", " ".join(lib.layout().pcell_names()))
 print("cells", " ".join(c.name for c in ly.each_cell()))
 print("bad shapes", sum(bad.shapes(i).size() for i in ly.layer_indexes()))
@@ -469,7 +488,8 @@ def test_pcell_library_matches_batch_build(tmp_path, rules, layers):
     assert run.returncode == 0, run.stderr
     assert "names scl_buf_1 scl_tap" in run.stdout
     assert "bad shapes 0" in run.stdout
-    assert "Gat.a" in run.stdout + run.stderr
+    assert "range: l_pair" in run.stdout + run.stderr and "Gat.a" in run.stdout + run.stderr
+    assert "wide shapes 0" not in run.stdout
     placed = db.Layout()
     placed.read(str(out))
     batch = build.build_cell("scl_buf_1", rules, layers)

@@ -30,8 +30,9 @@ def make_pcell(name):
             super().__init__()
             for key, value in module.DEFAULTS.items():
                 kind = self.TypeInt if isinstance(value, int) else self.TypeDouble
-                unit = "" if isinstance(value, int) else " (um)"
-                self.param(key, kind, key.replace("_", " ") + unit, default=value)
+                low, high, _ = module.RANGES[key]
+                span = f"{low} to {high}" if isinstance(value, int) else f"{low:.2f} to {high:.2f} um"
+                self.param(key, kind, f"{key.replace('_', ' ')}, {span}", default=value)
 
         def display_text_impl(self):
             changed = [f"{key}={getattr(self, key)}" for key, value in module.DEFAULTS.items()

@@ -41,13 +41,14 @@ class Strip:
 class Tie:
     """A well tie (ntap, in an island) or substrate tie (ptap)."""
 
-    def __init__(self, kind, box, net, contacts=1):
+    def __init__(self, kind, box, net, contacts=1, pitch=None):
         if kind not in ("ntap", "ptap"):
             raise StickError(f"tie kind {kind!r} is neither ntap nor ptap")
         self.kind = kind
         self.box = box
         self.net = net
         self.contacts = contacts
+        self.pitch = pitch
 
 
 class Stick:
@@ -60,6 +61,7 @@ class Stick:
         self.islands = []
         self.wires = []
         self.jumpers = []
+        self.bars = []
         self.pins = []
         self.rails = []
 
@@ -83,6 +85,10 @@ class Stick:
 
     def jumper(self, net, x, y_low, y_high):
         self.jumpers.append((net, x, y_low, y_high))
+
+    def bar(self, net, x0, x1, y_centre):
+        """A GatPoly bar across gates of one net, contacted along its length"""
+        self.bars.append((net, x0, x1, y_centre))
 
     def pin(self, net, box):
         self.pins.append((net, box))
@@ -189,7 +195,7 @@ class Compiler:
     def contact_rows(self, y0, y1):
         r = self.rules
         span = y1 - y0 - 2 * r.Cnt_c
-        count = int((span + r.Cnt_b) // (r.Cnt_a + r.Cnt_b) + 1e-9)
+        count = int((span + r.Cnt_b + 1e-9) // (r.Cnt_a + r.Cnt_b))
         if count < 1:
             raise StickError(f"Cnt.c: {y1 - y0} um of diffusion cannot hold a contact")
         used = count * r.Cnt_a + (count - 1) * r.Cnt_b
@@ -279,8 +285,10 @@ class Compiler:
             add("Activ.drawing", box)
             if tie.kind == "ntap":
                 n_actives.insert(box)
-            pitch = r.Cnt_a + r.Cnt_b
-            used = tie.contacts * r.Cnt_a + (tie.contacts - 1) * r.Cnt_b
+            pitch = tie.pitch or r.Cnt_a + r.Cnt_b
+            if pitch < r.Cnt_a + r.Cnt_b - 1e-9:
+                raise StickError(f"Cnt.b: contacts of {tie.net} at a pitch of {pitch} um are closer than {r.Cnt_b} um")
+            used = (tie.contacts - 1) * pitch + r.Cnt_a
             if used + 2 * r.Cnt_c > x1 - x0 + 1e-9 or r.Cnt_a + 2 * r.Cnt_c > y1 - y0 + 1e-9:
                 raise StickError(f"Cnt.c: {tie.kind} of {tie.net} cannot hold {tie.contacts} contacts")
             cx = round(round((x0 + (x1 - x0 - used) / 2) / self.grid) * self.grid, 3)
@@ -316,6 +324,8 @@ class Compiler:
             add("Metal1.drawing", self.box(x0, y0, x1, y1, f"wire of {net}"), net)
         for net, x, y_low, y_high in stick.jumpers:
             self.add_jumper(add, stick, net, x, y_low, y_high)
+        for net, x0, x1, y in stick.bars:
+            self.add_bar(add, net, x0, x1, y)
         for net, (x0, y0, x1, y1) in stick.pins:
             add("Metal1.drawing", self.box(x0, y0, x1, y1, f"pin {net}"), net)
         for net, (x0, y0, x1, y1) in stick.pins:
@@ -334,6 +344,25 @@ class Compiler:
         boxes = [(net, (0, y - w / 2, stick.width, y + w / 2)) for net, y, w in stick.rails]
         boxes += stick.pins
         return boxes
+
+    # Draw a GatPoly bar at least one contact pad long, with contacts along it under Metal1
+    def add_bar(self, add, net, x0, x1, y):
+        r = self.rules
+        pad = r.Cnt_a + 2 * r.Cnt_d
+        centre = (x0 + x1) / 2
+        bx0 = self.snap_down(min(x0, centre - pad / 2))
+        bx1 = self.snap_up(max(x1, centre + pad / 2))
+        add("GatPoly.drawing", self.box(bx0, y - pad / 2, bx1, y + pad / 2, f"bar of {net}"), net)
+        pitch = r.Cnt_a + r.Cnt_b
+        count = int((bx1 - bx0 - 2 * r.Cnt_d + r.Cnt_b + 1e-9) // pitch)
+        used = count * r.Cnt_a + (count - 1) * r.Cnt_b
+        start = self.snap_down(bx0 + (bx1 - bx0 - used) / 2)
+        cy0 = round(y - r.Cnt_a / 2, 3)
+        for i in range(count):
+            cx = round(start + i * pitch, 3)
+            add("Cont.drawing", self.box(cx, cy0, cx + r.Cnt_a, cy0 + r.Cnt_a, f"contact of bar {net}"))
+        add("Metal1.drawing", self.box(start - r.M1_c1, cy0, round(start + used + r.M1_c1, 3), cy0 + r.Cnt_a,
+                                       f"bar of {net}"), net)
 
     # Draw a Metal2 jumper between two Via1; a via off a rail gets a Metal1 pad
     def add_jumper(self, add, stick, net, x, y_low, y_high):
@@ -361,6 +390,10 @@ class Compiler:
 
     def snap_up(self, value):
         steps = -(-round(value / self.grid * 1e6) // 1000000)
+        return round(steps * self.grid, 3)
+
+    def snap_down(self, value):
+        steps = round(value / self.grid * 1e6) // 1000000
         return round(steps * self.grid, 3)
 
     # Refuse what the kit's rules forbid
@@ -392,6 +425,10 @@ class Compiler:
         if ((n_actives & wells) - wells.sized(-to(r.NW_e))).count():
             raise StickError(f"NW.e: an ntap is not enclosed by its island by {r.NW_e} um")
         active = db.Region(cell.begin_shapes_rec(L["Activ.drawing"]))
+        contacts = db.Region(cell.begin_shapes_rec(L["Cont.drawing"]))
+        on_poly = contacts.outside(active)
+        if on_poly.separation_check(active, to(r.Cnt_e)).count():
+            raise StickError(f"Cnt.e: a contact on GatPoly lies within {r.Cnt_e} um of a diffusion in {stick.name}")
         checks = [
             ("Act.b", active.space_check(to(r.Act_b))),
             ("Gat.b", db.Region(cell.begin_shapes_rec(L["GatPoly.drawing"])).space_check(to(r.Gat_b))),
@@ -413,13 +450,14 @@ class Compiler:
         for poly in metal.each():
             if poly.area() * tech.DBU ** 2 < r.M1_d - 1e-9:
                 raise StickError(f"M1.d: a Metal1 piece near {poly.bbox()} has an area under {r.M1_d} um2")
+
+        # Measure M1.e as the kit's deck does, from the wide part alone and over a parallel run past M1_e_cr
         opened = metal.sized(-to(r.M1_e_w / 2)).sized(to(r.M1_e_w / 2))
-        wide = metal.interacting(opened)
-        for poly in wide.each():
-            others = metal - db.Region(poly)
-            if db.Region(poly).separation_check(others, to(r.M1_e)).count():
-                raise StickError(f"M1.e: Metal1 lies within {r.M1_e} um of a line wider than {r.M1_e_w} um "
-                                 f"near {poly.bbox()}")
+        found = metal.separation_check(opened, to(r.M1_e), False, db.Region.Euclidian, None,
+                                       to(r.M1_e_cr) + 1, None)
+        if found.count():
+            raise StickError(f"M1.e: Metal1 lies within {r.M1_e} um of a line wider than {r.M1_e_w} um over "
+                             f"more than {r.M1_e_cr} um near {next(found.each()).bbox()}")
         self.check_shorts(stick, nets)
         self.check_pin_access(stick)
 

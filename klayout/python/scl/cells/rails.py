@@ -1,5 +1,6 @@
 # Row rails
 from .. import tech
+from ..stick import StickError
 
 SUPPLY_WIDTH = 0.62
 BIAS_WIDTH = 0.20
@@ -13,6 +14,22 @@ def add_rails(stick):
     stick.rail("VDD", height, SUPPLY_WIDTH)
     stick.rail("VBN", BIAS_OFFSET, BIAS_WIDTH)
     stick.rail("VBP", height - BIAS_OFFSET, BIAS_WIDTH)
+
+
+def check_ranges(ranges, sizes, grid):
+    """Refuse a size outside its stated range or off the grid"""
+    for key, (low, high, rule) in ranges.items():
+        value = sizes[key]
+        if isinstance(low, int):
+            if not isinstance(value, int) or isinstance(value, bool) or not low <= value <= high:
+                raise StickError(f"range: {key} = {value!r} is outside its range, the whole numbers {low} to {high}"
+                                 + (f" ({rule} sets the lower bound)" if rule else ""))
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not low - 1e-9 <= value <= high + 1e-9:
+            raise StickError(f"range: {key} = {value!r} is outside its range, {low:.2f} to {high:.2f} um"
+                             + (f" ({rule} sets the lower bound)" if rule else ""))
+        if abs(round(value / grid) * grid - value) > 1e-6:
+            raise StickError(f"grid: {key} = {value} um is off the {grid} um grid")
 
 
 def snap(value, grid=0.005):
