@@ -4,13 +4,14 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/sg13g2_scl.toml
 RANGE := signoff/sg13g2_scl_range.toml
+VARIANTS := signoff/sg13g2_scl_variants.toml
 VENV := build/venv
 HDL_VENV := build/venv-hdl21
 PY := $(CURDIR)/$(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/klayout/python
 export PDK := ihp-sg13g2
 
-.PHONY: all venvs cdl gds lef extract netlist char lib verilog char-range lib-range views datasheet test pytest signoff signoff-range pending update clean
+.PHONY: all venvs cdl gds lef extract netlist char lib verilog char-range lib-range variants views datasheet test pytest signoff signoff-range signoff-variants pending update clean
 
 all: views datasheet
 
@@ -62,7 +63,15 @@ char-range: netlist
 lib-range: char-range lef
 	$(PY) -m scl.liberty --char build/char-range --lef-dir build/lef --out build/lib
 
-views: cdl lef lib lib-range verilog
+# Build the sizing variants' views, with the tap that DRC places beside them
+variants: | $(VENV)/.done $(HDL_VENV)/.done
+	rm -rf build/variants
+	$(PY) -m scl.build --variants --out build/variants/gds
+	$(PY) -m scl.build --out build/variants/gds scl_tap
+	$(HDL_VENV)/bin/python schematic/write_cdl.py --out build/variants/cdl --variants build/variants/cdl
+	$(PY) -m scl.lef --gds-dir build/variants/gds --out build/variants/lef
+
+views: cdl lef lib lib-range verilog variants
 
 # Print the datasheet of the last recorded signoff run
 datasheet: | $(VENV)/.done
@@ -86,13 +95,16 @@ signoff:
 signoff-range:
 	signoff run $(RANGE)
 
+signoff-variants:
+	signoff run $(VARIANTS)
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 test: all
 	$(MAKE) pytest
-	$(MAKE) signoff; status=$$?; $(MAKE) signoff-range || status=1; $(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) signoff; status=$$?; $(MAKE) signoff-range || status=1; $(MAKE) signoff-variants || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
-	rm -rf build/gds build/lef build/lib build/verilog build/cdl build/char build/char-range build/extracted build/netlist build/signoff
+	rm -rf build/gds build/lef build/lib build/verilog build/cdl build/char build/char-range build/extracted build/netlist build/signoff build/variants

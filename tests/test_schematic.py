@@ -3,17 +3,21 @@
 import importlib.util
 import re
 import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from scl.cells import buf_1
+import sizing
+from scl.cells import buf_1, tap
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cdl"
 WRITER = ROOT / "schematic" / "write_cdl.py"
 HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
+VARIANT_SIGNOFF = ROOT / "signoff" / "sg13g2_scl_variants.toml"
 
 CELLS = ("scl_buf_1", "scl_tap")
 PORTS = {
@@ -323,3 +327,197 @@ def test_writer_deterministic(tmp_path):
         first = (tmp_path / "first" / f"{cell}.cdl").read_text()
         assert first == (tmp_path / "second" / f"{cell}.cdl").read_text(), f"{cell}: runs differ"
         assert first == (ROOT / "cdl" / f"{cell}.cdl").read_text(), f"{cell}: committed CDL is stale"
+
+
+# Sizing variants
+
+FINGER_LIMITS = {"nmos": sizing.NMOS_FINGER_UM, "pmos": sizing.PMOS_FINGER_UM}
+
+
+@pytest.mark.parametrize(
+    "width, kind, count, finger",
+    [
+        (1.0, "nmos", 1, 1.0),
+        (1.005, "nmos", 2, 0.505),
+        (0.8, "pmos", 1, 0.8),
+        (0.805, "pmos", 2, 0.405),
+        (2.5, "nmos", 3, 0.835),
+        (4.0, "nmos", 4, 1.0),
+        (2.4, "pmos", 3, 0.8),
+        (4.0, "pmos", 5, 0.8),
+    ],
+)
+def test_finger_rule(width, kind, count, finger):
+    found = sizing.fingers(width, FINGER_LIMITS[kind])
+    print(f"{kind} of {width} um: {found[0]} fingers of {found[1]} um")
+    assert found == (count, finger)
+    assert found[1] <= FINGER_LIMITS[kind]
+
+
+def test_schematic_defaults_match_the_layout():
+    assert sizing.DEFAULTS["scl_buf_1"] == buf_1.DEFAULTS
+    assert sizing.DEFAULTS["scl_tap"] == tap.DEFAULTS
+
+
+def write_table(folder, text):
+    path = folder / "variants.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize(
+    "entry, message",
+    [
+        ('cell = "scl_buf_1"\nw_tial = 1.0', "scl_buf_1 has no parameter 'w_tial'"),
+        ('cell = "scl_tap"\nw_tail = 1.0', "scl_tap has no parameter 'w_tail'"),
+        ('cell = "scl_inv_1"', "names the unknown cell 'scl_inv_1'"),
+        ("w_tail = 1.0", "names the unknown cell None"),
+        ('cell = "scl_buf_1"\ntail_segments = 2.5', "tail_segments = 2.5 is not a whole number"),
+        ('cell = "scl_buf_1"\npair_segments = true', "pair_segments = True is not a number"),
+        ('cell = "scl_buf_1"\nl_load = "1.4u"', "l_load = '1.4u' is not a number"),
+        ('cell = "scl_buf_1"\nw_pair = -0.5', "w_pair = -0.5 is not positive"),
+    ],
+)
+def test_bad_variant_refused(tmp_path, entry, message):
+    table = write_table(tmp_path, f"[scl_buf_1_bad]\n{entry}\n")
+    with pytest.raises(ValueError, match="variant scl_buf_1_bad.*" + re.escape(message)):
+        writer().read_variants(table)
+
+
+def test_variant_named_after_a_cell_refused(tmp_path):
+    table = write_table(tmp_path, '[scl_tap]\ncell = "scl_tap"\nsites = 4\n')
+    with pytest.raises(ValueError, match="scl_tap cannot name a variant subcircuit"):
+        writer().read_variants(table)
+
+
+# Run the writer in this venv, which has no hdl21: the table must be refused before anything is written
+def test_writer_refuses_a_bad_table_first(tmp_path):
+    table = write_table(tmp_path, '[scl_buf_1_bad]\ncell = "scl_buf_1"\nw_tial = 1.0\n')
+    command = [sys.executable, str(WRITER), "--out", str(tmp_path / "cells"), "--variants", str(tmp_path / "variants"),
+               "--table", str(table)]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    print(result.stderr.strip())
+    assert result.returncode == 2
+    assert "scl_buf_1 has no parameter 'w_tial'" in result.stderr
+    assert not (tmp_path / "cells").exists() and not (tmp_path / "variants").exists()
+
+
+def test_library_variants_read():
+    variants = writer().read_variants()
+    print(f"variants: {', '.join(variants)}")
+    assert variants
+    for name, (cell, params) in variants.items():
+        assert cell in CELLS, name
+        assert set(params) <= set(sizing.DEFAULTS[cell]), name
+
+
+# The variants' signoff configuration lists every variant, with the tap that DRC places beside them
+def test_variant_signoff_lists_every_variant():
+    variants = writer().read_variants()
+    config = tomllib.loads(VARIANT_SIGNOFF.read_text())
+    library = config["library"]
+    assert sorted(library["cells"]) == sorted([*variants, library["tap"]])
+
+    ports = {entry["name"]: entry["ports"].split() for entry in config["cell"]}
+    for name, (cell, _) in variants.items():
+        assert ports.get(name) == PORTS[cell], name
+    assert ports.get(library["tap"]) == PORTS["scl_tap"]
+
+
+def write_variants(folder, table):
+    command = [str(HDL21_PYTHON), str(WRITER), "--out", str(folder / "cells"), "--variants", str(folder / "variants")]
+    if table is not None:
+        command += ["--table", str(table)]
+    subprocess.run(command, check=True, cwd=ROOT)
+    return folder / "variants"
+
+
+def netlist_lines(path):
+    return [line for line in Path(path).read_text().splitlines() if line and not line.startswith("*")]
+
+
+def test_default_variant_keeps_the_netlist(tmp_path):
+    if not HDL21_PYTHON.exists():
+        pytest.skip("build/venv-hdl21 is absent; make creates it from requirements-hdl21.txt")
+
+    # Give every default by name
+    sizes = "".join(f"{key} = {value}\n" for key, value in sizing.DEFAULTS["scl_buf_1"].items())
+    table = write_table(tmp_path, f'[scl_buf_1_same]\ncell = "scl_buf_1"\n{sizes}\n[scl_tap_same]\ncell = "scl_tap"\nsites = 2\n')
+    folder = write_variants(tmp_path, table)
+
+    for cell in CELLS:
+        committed = netlist_lines(ROOT / "cdl" / f"{cell}.cdl")
+        found = netlist_lines(folder / f"{cell}_same.cdl")
+        print(f"{cell}_same: {len(found) - 2} devices")
+        assert found[0] == committed[0].replace(f".SUBCKT {cell} ", f".SUBCKT {cell}_same ", 1)
+        assert found[1:] == committed[1:], f"{cell}_same: devices differ from cdl/{cell}.cdl"
+
+
+def check_chains(devices, top, bottom, gate, count, segments, width, length, name):
+    inner = set()
+    for chain in range(1, count + 1):
+        node = top
+        for segment in range(1, segments + 1):
+            device = name(chain, segment)
+            kind, (drain, found_gate, source, bulk), values = devices[device]
+            assert kind == "sg13_lv_nmos", device
+            assert (drain, found_gate, bulk) == (node, gate, "VSS"), f"{device}: nets {drain} {found_gate} {source} {bulk}"
+            assert abs(values["w"] * 1e6 - width) <= SIZE_TOLERANCE_UM, f"{device}: W {values['w']}"
+            assert abs(values["l"] * 1e6 - length) <= SIZE_TOLERANCE_UM, f"{device}: L {values['l']}"
+            inner.add(source)
+            node = source
+        assert node == bottom, f"chain {chain} ends on {node}"
+
+    # Keep each chain's inner nets its own
+    inner.discard(bottom)
+    assert len(inner) == count * (segments - 1), f"inner nets {sorted(inner)}"
+
+
+def total_width(devices, pattern):
+    return sum(values["w"] * 1e6 for name, (_, _, values) in devices.items() if re.fullmatch(pattern, name))
+
+
+def test_folded_variant(tmp_path):
+    if not HDL21_PYTHON.exists():
+        pytest.skip("build/venv-hdl21 is absent; make creates it from requirements-hdl21.txt")
+
+    # Fold the tail into 3 chains of 0.835 um, each input into 2 of 0.75 um, each load into 2 of 0.6 um
+    table = write_table(tmp_path, "[scl_buf_1_folded]\ncell = \"scl_buf_1\"\nw_tail = 2.5\ntail_segments = 2\n"
+                                  "w_pair = 1.5\npair_segments = 3\nw_load = 1.2\n")
+    folder = write_variants(tmp_path, table)
+    ports, devices = read_cell(folder / "scl_buf_1_folded.cdl", "scl_buf_1_folded")
+    print(f"scl_buf_1_folded: {len(devices)} devices")
+    assert ports == PORTS["scl_buf_1"]
+    assert len(devices) == 3 * 2 + 2 * 2 * 3 + 2 * 2
+
+    check_chains(devices, "TAIL", "VSS", "VBN", 3, 2, 0.835, 5.335, lambda chain, segment: f"MT{chain}_{segment}")
+    for number, gate, output in ((1, "A", "Y_N"), (2, "A_N", "Y")):
+        check_chains(devices, output, "TAIL", gate, 2, 3, 0.75, 0.5,
+                     lambda chain, segment: f"M{number}_{chain}{'ABC'[segment - 1]}")
+    for number, output in ((1, "Y"), (2, "Y_N")):
+        for finger in (1, 2):
+            assert devices[f"ML{number}_{finger}"][:2] == ("sg13_lv_pmos", (output, "VBP", "VDD", output))
+    check_load_bulks(devices)
+
+    # Sum each series level's width over its parallel chains; 2.5 um lands on 2.505 um
+    assert total_width(devices, r"MT\d_1") == pytest.approx(2.505)
+    assert total_width(devices, r"MT\d_2") == pytest.approx(2.505)
+    for segment in "ABC":
+        assert total_width(devices, rf"M1_\d{segment}") == pytest.approx(1.5)
+        assert total_width(devices, rf"M2_\d{segment}") == pytest.approx(1.5)
+    assert total_width(devices, r"ML1_\d") == pytest.approx(1.2)
+    assert total_width(devices, r"ML2_\d") == pytest.approx(1.2)
+
+
+def test_library_variants_written(tmp_path):
+    if not HDL21_PYTHON.exists():
+        pytest.skip("build/venv-hdl21 is absent; make creates it from requirements-hdl21.txt")
+
+    folder = write_variants(tmp_path, None)
+    for name, (cell, _) in writer().read_variants().items():
+        ports, devices = read_cell(folder / f"{name}.cdl", name)
+        print(f"{name}: {len(devices)} devices")
+        assert ports == PORTS[cell], name
+        assert f"schematic/{cell}.py" in (folder / f"{name}.cdl").read_text().splitlines()[1]
+        if cell == "scl_buf_1":
+            check_load_bulks(devices)
