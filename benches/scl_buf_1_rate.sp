@@ -1,6 +1,7 @@
 scl_buf_1 maximum rate at 10 fF
 .param cload=10f edge=10n periods=10 rate=1meg
-.param rate_low=100k rate_high=10meg steps=8
+* The bracket scales with IREF, because the delay scales as 1/IREF: 100 kHz to 10 MHz at 10 nA
+.param rate_low={100k*(iref/10n)} rate_high={10meg*(iref/10n)} steps=8
 .csparam rate_low={rate_low}
 .csparam rate_high={rate_high}
 .csparam steps={steps}
@@ -38,8 +39,10 @@ Cload_y Y VSS {cload}
 Cload_y_n Y_N VSS {cload}
 
 * Drive the inputs with a square wave
-VA A VSS PULSE({vdd-vsw} {vdd} 0 {edge} {edge} {0.5/rate-edge} {1/rate})
-VA_N A_N VSS PULSE({vdd} {vdd-vsw} 0 {edge} {edge} {0.5/rate-edge} {1/rate})
+* Above 25 MHz, at the top of the 100 nA bracket, the edges shrink to a quarter of the period; no rate that passes is that fast.
+.param rate_edge={min(edge, 0.25/rate)}
+VA A VSS PULSE({vdd-vsw} {vdd} 0 {rate_edge} {rate_edge} {0.5/rate-rate_edge} {1/rate})
+VA_N A_N VSS PULSE({vdd} {vdd-vsw} 0 {rate_edge} {rate_edge} {0.5/rate-rate_edge} {1/rate})
 
 .control
 set num_threads=1

@@ -5,7 +5,8 @@ This table holds every finding of the reviews of the plan and of the work on the
 case, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R12 are the
 findings of "Design review of the architecture" (the plan's first review and its review of the
 island-junction change). S1 to S5 are the five cases of the second review of the plan. W1 to W12 were found
-while the library moved to its own netlist with island junctions.
+while the library moved to its own netlist with island junctions, and W13 when a review placed the PCells away
+from their defaults.
 
 The first review gave R1 to R7 no severity, and the second review gave its cases none. Their severity here
 is the project's own rating: high where a signed-off figure or a planted fault would be wrong, medium where
@@ -198,3 +199,14 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - None needed. A power tool adds C·VDD²/2 for each output edge, so the sum is the energy that the
        supply really gives, which is near zero beyond the standing current.
      - signoff's arcs check, which compares each pin's energy within a factor of 1.35.
+   * - W13
+     - PCells refused most legal sizings away from their defaults: w_tail 2.5 um (NW.d), l_tail 8 um (a
+       Metal1 short), w_pair 2 um (Gat.b), w_load 2 um (NW.d), among others.
+     - medium
+     - Stated ranges for every parameter, with the parameter and range named in each refusal; folding into
+       parallel fingers and chains, with the same chains in the schematic; a spread floorplan where the
+       compact one cannot hold a sizing; LU.a and LU.b held inside wide cells; M1.e measured as the kit's
+       deck does.
+     - tests/test_ranges.py (41 grid points through the compiler's checks) and
+       signoff/sg13g2_scl_variants.toml (the kit's DRC and LVS and a swing row on the extreme sizings),
+       both in the CI run of this landing.

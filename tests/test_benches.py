@@ -284,6 +284,19 @@ def test_rate_deck_search_is_bounded_and_refuses_a_bad_bracket(tmp_path):
     assert 0.95 * fmax <= narrow <= step * fmax
 
 
+@pytest.mark.parametrize("iref", [1e-9, 1e-7])
+def test_rate_deck_bracket_scales_with_iref(tmp_path, iref):
+    # Try only the two ends of the default bracket, which must hold the answer
+    print(f"rate deck at tt and IREF = {iref:g} A, ends of the bracket only")
+    log = run_deck(RATE, "tt", tmp_path / "ends", iref=iref, steps=0)
+    assert printed_count(log, "y_reached_high") == 2
+
+    # With no halving, the figure is the low end, 100 kHz scaled as IREF
+    low = figures(log, ["fmax_mhz"])["fmax_mhz"] * 1e6
+    print(f"low end {low:g} Hz")
+    assert low == pytest.approx(1e5 * iref / 1e-8, rel=1e-9)
+
+
 def test_offset_copy_refuses_a_missing_line(tmp_path):
     print("copying the offset deck with a line that it lacks")
     with pytest.raises(BenchError, match="0 times"):

@@ -29,17 +29,35 @@ fixture. The Verilog models in verilog/ carry the delays of the 10 nA typical Li
 
 ## Set-up
 
-You need the tools of the `chip` machine on PATH (ngspice 45, Magic, Netgen, KLayout, OpenROAD with OpenSTA, Yosys),
-Python 3.11 as `python3`, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project needs
-`signoff`: only its last line SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list, signoff/pending.
+You need the tools below on PATH, Python 3.11 as `python3` and the IHP SG13G2 kit under `$PDK_ROOT`. The versions
+are the ones that the project was run with, each as the tool printed it (the command is given beside it). `make`
+installs the two venvs under build/ from requirements.txt and requirements-hdl21.txt, which pin their packages.
+
+| tool | version | used for |
+|---|---|---|
+| ngspice | ngspice-45 (`ngspice -v`) | the characterisation, the benches and every simulation of `signoff` |
+| Magic | 8.3.629 (`magic -dnull -noconsole --version`) | extraction: `signoff extract`, and signoff's lvs and pex |
+| Netgen | 1.5.321 (banner of `netgen -batch`) | signoff's lvs |
+| KLayout, the application | 0.30.8 (`klayout -v`), running its PCells in Python 3.13.5 | the kit's DRC deck in signoff's drc and abutment, the PCell library's test, placing the cells |
+| KLayout, the Python module in build/venv | 0.30.12 (`pip list`, pinned in requirements.txt) | the stick compiler, the LEF writer and the island measurement |
+| OpenROAD | 26Q2 (`openroad -version`) | reading the LEF in pytest |
+| OpenSTA | 3.1.0 (`sta -version`) | signoff's liberty check |
+| Yosys | 0.69+post, git sha1 v0.69 (`yosys -V`) | signoff's liberty check |
+| Python | 3.11.7 (`python3 -V`) | the venvs and the project's scripts |
+| hdl21 and ihp-hdl21, in build/venv-hdl21 | 7.0.0 and 7.0.0 (`pip list`, pinned in requirements-hdl21.txt) | the schematic netlists (`make cdl`) |
+| IHP SG13G2 kit | prints none: the kit has no version file and no git history. Its CHANGELOG.md begins with "[Unreleased] - 2024-10-14", its standard cells' release notes say rev0.1.4 of 12 Jan 2026, and its Magic files say 1.0.0 of 3 Nov 2025 | device models, the DRC deck, the Magic and Netgen set-up, the rule and layer tables |
+| signoff | 1.6c (`signoff --version`) | sign-off, extraction and bench runs |
+| GNU Make, GNU patch | 4.4.1 and 2.8 (`--version`) | the build, and the planted fault's patch |
+
+The project needs `signoff`: only its last line SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list, signoff/pending.
 
 Two commands build and test everything:
 
 | command | does |
 |---|---|
-| `make` | creates the venvs under build/, writes the schematic netlists, compiles the layouts to build/gds, writes LEF, extracts the cells with `signoff extract`, adds the island junctions (build/netlist), characterises the cells in ngspice at 10 nA and at the range corners, writes Liberty and Verilog, and prints the datasheet table |
-| `make test` | `make`, then pytest, then `signoff run` whole on signoff/sg13g2_scl.toml and on signoff/sg13g2_scl_range.toml, then prints signoff/pending |
+| `make` | creates the venvs under build/, writes the schematic netlists, compiles the layouts to build/gds, writes LEF, extracts the cells with `signoff extract`, adds the island junctions (build/netlist), characterises the cells in ngspice at 10 nA and at the range corners, writes Liberty and Verilog, builds the sizing variants' GDS, CDL and LEF in build/variants, and prints the datasheet table |
+| `make test` | `make`, then pytest, then `signoff run` whole on signoff/sg13g2_scl.toml, signoff/sg13g2_scl_range.toml and signoff/sg13g2_scl_variants.toml, then prints signoff/pending |
 
 The views that `make` writes go to build/. The committed views in cdl/, lef/, lib/ and verilog/ must equal them,
 which signoff's check `rebuilt` enforces. After a change that moves a view, run `make update` and commit the result.
@@ -71,22 +89,76 @@ the PCells and the batch build.
 | NWell islands | one island for each load, 2.97 by 1.32 um in scl_buf_1, its drain butted against the ntap that ties the island to it | bulk tied to drain. Islands keep at least 0.9 um (half of NW.b1) from every cell edge, so any two cells abut in any flip, and 2.34 um from each other. The butted tie keeps its own contact, because the kit's LU.a counts an ntap only where it has one |
 | supply crossings | Metal2 jumpers for VSS and for each load's VDD, under OBS in the LEF | Metal1 cannot cross the bias rails. Each jumper keeps 0.105 um from the row edge |
 | pins | Metal1, each signal pin holding a Via1 on a Metal2 track (x = 0.24 + k·0.48 um) | the compiler refuses a pin with no such place |
-| substrate ties | none in the logic cells. scl_tap carries a pSD tie centred on the VSS rail, symmetric about the row edge | flipped rows merge the ties of aligned tap columns |
+| substrate ties | none in the logic cells at their defaults. scl_tap carries a pSD tie centred on the VSS rail, symmetric about the row edge, with one contact on each inner site boundary | flipped rows merge the ties of aligned tap columns, and taps of any width put their contacts on the same grid |
 | tap spacing | tap columns aligned across all rows, 81 sites (38.88 um) apart, the first column within 20 um of each row end | LU.b (20 um from any N+Activ to a pSD tie) is measured in the plane. 38.88 um is the largest site multiple under 40 um minus the tap width (0.96 um). The NMOS band lies at most 3.67 um above the tap's rail, so the farthest N+Activ is about 19.8 um from a tie |
 
-The PCell scl_buf_1 takes these parameters. Each length and width is that of one segment, so the defaults give a
-tail of 0.5u/16.005u and input devices of 0.5u/2u. The cell widens on the site grid when a sizing needs it.
+The PCell scl_buf_1 takes these parameters, each within its range. Each length and width is that of one segment, so
+the defaults give a tail of 0.5u/16.005u and input devices of 0.5u/2u. The cell widens on the site grid when a
+sizing needs it.
 
-| parameter | default | meaning |
-|---|---|---|
-| w_tail, l_tail | 0.5, 5.335 um | width and length of one tail segment |
-| tail_segments | 3 | tail segments in series |
-| w_pair, l_pair | 0.5, 0.5 um | width and length of one segment of each input device |
-| pair_segments | 4 | segments in series in each input device |
-| w_load, l_load | 0.7, 1.4 um | width and length of each load |
+| parameter | default | range | meaning |
+|---|---|---|---|
+| w_tail, l_tail | 0.5, 5.335 um | 0.30 to 4.00 um, 0.13 to 8.00 um | width and length of one tail segment |
+| tail_segments | 3 | 1 to 4 | tail segments in series |
+| w_pair, l_pair | 0.5, 0.5 um | 0.30 to 2.00 um, 0.13 to 8.00 um | width and length of one segment of each input device |
+| pair_segments | 4 | 1 to 4 | segments in series in each input device |
+| w_load, l_load | 0.7, 1.4 um | 0.30 to 4.00 um, 0.13 to 8.00 um | width and length of each load |
+| sites (scl_tap) | 2 | 2 to 16 | width of the tap in sites |
 
-scl_buf_1 is 21 sites wide, 10.08 by 6.30 um, so 63.50 um². scl_tap is 2 sites wide (6.05 um²). The width is set
-by the NMOS band: the tail (6.02 um) and one strip of the input pair (3.22 um) side by side.
+The lowest width, 0.30 um, is the narrowest diffusion that holds a contact (Cnt.a plus twice Cnt.c), and the
+lowest length is Gat.a. The input pair stops at 2 um, two rows of 1 um in the band. A wider pair adds input
+capacitance and nothing to the switching, which in weak inversion needs a few n·U_T at any width, and its matching
+grows with l_pair and pair_segments instead. A tap of two sites keeps the pSD of two abutted taps pSD.b apart.
+
+A value outside its range is refused with a message that names the parameter and the range, for example
+`range: l_pair = 0.125 is outside its range, 0.13 to 8.00 um (Gat.a sets the lower bound)`. A value inside its
+range that is off the kit's 5 nm grid is refused with `grid:`, and any other refusal names the rule that the
+sizing breaks. No point of the grid below is refused.
+
+### Folding and floorplans
+
+A device wider than its finger limit, 1.0 um for NMOS and 0.8 um for PMOS, folds into F = ⌈W / limit⌉ parallel
+fingers, each W/F rounded half up to the 5 nm grid. A folded series device becomes F parallel chains of its
+segments, because signoff's LVS merges parallel devices but not series ones. The schematic applies the same rule
+on its own (schematic/sizing.py), so the CDL holds the same chains.
+
+scl_buf_1 has two floorplans. The compact one, described above, is drawn wherever every device has one finger and
+the compiler accepts the result, which includes the signed-off defaults. Every other sizing gets the spread
+floorplan:
+
+| part | spread floorplan |
+|---|---|
+| input pair | the A half (Y_N, the A gates, TAIL) and the A_N half (TAIL, the A_N gates, Y) stand at either end of the NMOS band, their rows stacked and their gates joined on a GatPoly bar under the pins A and A_N, over the VBN rail |
+| tail | between the halves, as whichever is narrower: whole chains in one strip each, stacked in columns, or each chain folded into rows of equal segments, joined at alternate ends. Its gates take VBN from a GatPoly bar on the rail, and each column takes VSS down on a Metal2 jumper |
+| wiring | TAIL, Y_N and Y run on one Metal1 track between the band and the islands. The pins Y_N and Y sit on that track at the cell's ends |
+| loads | the fingers of each load in strips inside its island, each strip's P+ within LU.a (20 um) of its own butted ntap, the outputs joined over the strips |
+| substrate ties | a pSD tie in the band between two blocks wherever two ties would otherwise stand more than 38 um apart (the taps beside the cell count), so that LU.b holds between taps in a cell of any width |
+
+The stick compiler measures M1.e as the kit's deck does, from the wide part of a Metal1 shape over a parallel run
+of more than 1 um. It used to treat every shape that touched a wide part as wide, and so refused legal sizings.
+
+### Checked sizings
+
+tests/test_ranges.py compiles 41 points through the compiler's own checks: each parameter at its lowest, default,
+one interior and highest value, one at a time, the all-smallest and all-largest points, and eight sizings that a
+review had found refused. It also checks the folded gate area, LU.a in the islands and LU.b between taps on the
+largest sizings.
+
+The extreme sizings are cells of their own (klayout/python/scl/cells/variants.toml), with hdl21 schematics of the
+same sizes. signoff/sg13g2_scl_variants.toml, of kind analog, runs the kit's DRC, LVS and extraction on them, each
+placed between two scl_tap, and the row variant_swing of each after extraction: the smaller static swing of its two
+input states, with a replica of itself setting VBN to IREF and VBP to a low output of VDD − V_SW (bench
+benches/variant_swing.sp, at tt, ss, and ff at 1.32 V and −40 °C). `make signoff-variants` runs it, and so does
+`make test`. The figures come from that configuration's whole run in the CI run of this landing (commit
+@VARIANT_COMMIT@).
+
+| variant | sizing | size | drc | lvs | swing at tt, ss, ff |
+|---|---|---|---|---|---|
+@VARIANT_ROWS@
+
+Abutment is a check of kind cells, which would also ask for Liberty, so the variants configuration does not run
+it. A scratch copy of the configuration of kind cells, run with `--only abutment,drc,lvs` on this landing's
+variants, passed all three, every pair of variants and taps in every flip among them.
 
 ### Island junctions
 
@@ -188,11 +260,12 @@ the logic check follows the swing's proportionality to absolute temperature at e
 
 signoff/sg13g2_scl_range.toml signs off the bias range. It is of kind models, with the corners tt_1na, ss_1na,
 tt_100na and ss_100na of signoff/sg13g2_scl_range.limits.toml (tt and ss at IREF = 1 nA and 100 nA), and runs
-logic, liberty, arcs, spec (the tap's rows) and rebuilt on the same cells, fixture and netlist. The drawn checks
+logic, liberty, arcs, spec (the tap's rows, and buf_max_rate_1na and buf_max_rate_100na) and rebuilt on the same
+cells, fixture and netlist. The rate bench's search bracket scales with IREF, 100 kHz to 10 MHz at 10 nA. The drawn checks
 stay with the main configuration. Each range corner has its own Liberty, lib/sg13g2_scl_CORNER.lib, whose slew
 index is scaled as 1/IREF from the one at 10 nA (100 ns to 40 us at 1 nA, 1 ns to 400 ns at 100 nA). signoff takes
 the logic check's step from each corner's Liberty, about 30 us at 1 nA. You run it with `make signoff-range`, and
-`make test` runs both configurations.
+`make test` runs it after the main configuration, and then the variants' configuration (see "Checked sizings").
 
 Both configurations pass `rshunt=1e15` to ngspice through `[spice] options`, and the characteriser uses the same
 options. With signoff's KLU solver, one arcs transient of scl_buf_1 at ss and one at tt_1na stalled at a 10 ps step
@@ -203,7 +276,7 @@ for more than 20 minutes, while ngspice's sparse solver finished the same deck i
 |---|---|---|
 | load NWell tied to VDD | tests/faults/load_nwell_to_vdd.patch takes the butted tie off the Y_N load, gives that island an ntap of its own and wires it to VDD through a Metal2 jumper | lvs |
 
-The project's own pytest suite covers the stick compiler, the schematic netlists, the island measurement and its
+The project's own pytest suite covers the stick compiler and its ranges, the schematic netlists, the island measurement and its
 junction model, the LEF, Liberty and Verilog writers, the characteriser's measurements, the benches (the leakage
 bench among them), the hand calculation of the delay at large loads, and the datasheet table.
 

@@ -38,7 +38,7 @@ The deck prints `Error: Y has not settled` when drift_mv exceeds `drift_limit`. 
 
 The inputs carry a square wave of frequency `rate`, so the data rate of the alternating pattern is twice that frequency. A rate passes when Y, read just before the last falling and the last rising input edge of a 10-period run, spans at least 90% of the static swing. Y is read there and not as a peak-to-peak value, because each input edge kicks Y through the gate-drain capacitance of the input pair and a peak-to-peak reading would pass rates that fail. The static swing is v(Y_N) - v(Y) at the operating point, where the two halves of the cell stand in opposite states.
 
-The search is bounded by count. It tries `rate_low` and then `rate_high`, and then halves the bracket `steps` times in logarithmic steps, so each run has `steps` + 2 transients. The figure is the highest rate that passed, and the true limit lies below it by at most a factor of (rate_high/rate_low)^(1/2^steps), which is 1.8% for the defaults.
+The search is bounded by count. It tries `rate_low` and then `rate_high`, and then halves the bracket `steps` times in logarithmic steps, so each run has `steps` + 2 transients. The figure is the highest rate that passed, and the true limit lies below it by at most a factor of (rate_high/rate_low)^(1/2^steps), which is 1.8% for the defaults. The bracket scales with IREF, because the delay scales as 1/IREF, and each input edge is cut to a quarter of the period above 25 MHz, so that the pulse keeps a positive width.
 
 | figure | unit | meaning |
 |---|---|---|
@@ -51,8 +51,8 @@ When Y misses 90% at `rate_low`, or still reaches it at `rate_high`, the deck pr
 | cload | 10f | load on each output |
 | edge | 10n | rise and fall time of the inputs, to be kept below a quarter of the shortest period |
 | periods | 10 | periods simulated at each rate |
-| rate_low | 100k | low end of the bracket, in Hz |
-| rate_high | 10meg | high end of the bracket, in Hz |
+| rate_low | 100k × iref/10n | low end of the bracket, in Hz, so 100 kHz at 10 nA |
+| rate_high | 10meg × iref/10n | high end of the bracket, in Hz, so 10 MHz at 10 nA |
 | steps | 8 | halvings of the bracket |
 
 ## scl_buf_1_offset
