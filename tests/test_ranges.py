@@ -240,3 +240,12 @@ def test_taps_of_any_width_put_contacts_on_the_same_grid(rules, layers):
         contacts = region(layout, cell, layers, "Cont.drawing")
         centres = sorted(box.bbox().center().x for box in contacts.each())
         assert centres == [k * round(tech.SITE_WIDTH * 1000) for k in range(1, sites)]
+
+
+@pytest.mark.parametrize("l_tail", [4.0, 4.25, 4.5, 4.75, 5.0])
+def test_a_substrate_tie_appears_just_past_two_lu_b(rules, layers, l_tail):
+    diagram = buf_1.build(rules, w_tail=3.0, l_tail=l_tail)
+    limit = 2 * (rules.LU_b - 1.0)
+    print(f"ranges: w_tail 3.0, l_tail {l_tail} is {diagram.width} um wide with {len(diagram.ties)} ties")
+    assert (len(diagram.ties) == 0) == (diagram.width <= limit)
+    test_every_n_plus_lies_within_lu_b_of_a_tie_between_taps(rules, layers, {"w_tail": 3.0, "l_tail": l_tail})

@@ -258,8 +258,7 @@ def load_groups(compiler, r, net, count, length, width, y):
             break
         most += 1
     groups = math.ceil(count / most)
-    sizes = [count // groups + (1 if k < count % groups else 0) for k in range(groups)]
-    return sizes
+    return [count // groups + (1 if k < count % groups else 0) for k in range(groups)]
 
 
 def place_island(compiler, r, net, sizes, length, width, y, anchor, leftward):
@@ -267,16 +266,11 @@ def place_island(compiler, r, net, sizes, length, width, y, anchor, leftward):
     strips = []
     x = anchor
     for k, size in enumerate(sizes):
-        tie_outside = k % 2 == 0
-        tie_first = tie_outside != leftward
+        # Face ties with ties and P+ with P+, the first tie at the island's edge
+        tie_first = (k % 2 == 0) != leftward
         strip = sk.Strip("pmos", 0, y, width, load_items(net, size, tie_first, length), well=net)
         compiler.place_strip(strip)
-        span = strip.right
-        enclosure = r.NW_e if tie_outside else r.NW_c
-        if leftward:
-            start = x - span
-        else:
-            start = x
+        start = x - strip.right if leftward else x
         strip = sk.Strip("pmos", snap(start), y, width, load_items(net, size, tie_first, length), well=net)
         compiler.place_strip(strip)
         strips.append(strip)
@@ -284,7 +278,7 @@ def place_island(compiler, r, net, sizes, length, width, y, anchor, leftward):
     return strips
 
 
-def island_box(r, strips, edge_x, leftward, bottom, top):
+def island_box(r, strips, bottom, top):
     """The island around a load's strips, NW.e past its ties and NW.c past its P+"""
     low = min(strip.x - (r.NW_e if strip.butts and strip.butts[0][4] == "left" else r.NW_c) for strip in strips)
     high = max(strip.right + (r.NW_e if strip.butts and strip.butts[-1][4] == "right" else r.NW_c)
@@ -367,13 +361,13 @@ def spread(rules, w_tail=0.5, l_tail=5.335, tail_segments=3, w_pair=0.5, l_pair=
         return strip
 
     half_length = pair_strip(0, pair_bottom, "A", "Y_N", True).right
-    tail_length, tail_rows, tail_stack, tail_columns, strip_length = tail_plan(
+    _, tail_rows, tail_stack, tail_columns, strip_length = tail_plan(
         compiler, r, tail_count, tail_width, l_tail, tail_segments, band_top - tail_bottom)
 
     # Place the left island's loads, the first drain beside the tie at the island's edge
     sizes = load_groups(compiler, r, "Y_N", load_count, l_load, load_width, load_y)
     left_strips = place_island(compiler, r, "Y_N", sizes, l_load, load_width, load_y, snap(edge + r.NW_e), False)
-    left_box = island_box(r, left_strips, edge, False, island_bottom, island_top)
+    left_box = island_box(r, left_strips, island_bottom, island_top)
     _, drain_x0, drain_x1 = left_strips[0].columns[0]
 
     # Start the A half so that its TAIL column clears the Y_N track to the drain
@@ -396,21 +390,21 @@ def spread(rules, w_tail=0.5, l_tail=5.335, tail_segments=3, w_pair=0.5, l_pair=
             x = snap(x + r.Act_b)
         starts.append(x)
         x = snap(x + length)
-    x_tail = starts[1]
     x_an = starts[-1]
 
     # Widen to the A_N half, the right island's drain beyond its TAIL column, and two islands apart
     probes = place_island(compiler, r, "Y", sizes, l_load, load_width, load_y, 0.0, True)
-    probe_box = island_box(r, probes, 0.0, True, island_bottom, island_top)
+    probe_box = island_box(r, probes, island_bottom, island_top)
     _, probe_x0, _ = probes[0].columns[-1]
     an_tail_right = x_an + r.Cnt_c + r.Cnt_a + r.M1_c1
     span = max(x + r.Act_b / 2,
                an_tail_right + r.M1_b + r.M1_c1 - probe_x0 + r.NW_e + edge,
                left_box[2] + r.NW_b1 - probe_box[0] + r.NW_e + edge)
-    if span - last_tie > budget:
+    sites = math.ceil(span / tech.SITE_WIDTH - 1e-9)
+    if sites * tech.SITE_WIDTH - last_tie > budget:
         ties.append(x + r.Act_b)
         span = max(span, x + 2 * r.Act_b + tie_length + r.Act_b / 2)
-    sites = math.ceil(span / tech.SITE_WIDTH - 1e-9)
+        sites = math.ceil(span / tech.SITE_WIDTH - 1e-9)
     cell = sk.Stick(name, sites, PORTS)
     width = cell.width
     add_rails(cell)
@@ -418,7 +412,7 @@ def spread(rules, w_tail=0.5, l_tail=5.335, tail_segments=3, w_pair=0.5, l_pair=
     # Place the right island's loads against the right edge
     right_strips = place_island(compiler, r, "Y", sizes, l_load, load_width, load_y, snap(width - edge - r.NW_e),
                                 True)
-    right_box = island_box(r, right_strips, width - edge, True, island_bottom, island_top)
+    right_box = island_box(r, right_strips, island_bottom, island_top)
     vbp_y = snap(height - BIAS_OFFSET)
     loads = {"Y_N": left_strips, "Y": right_strips}
     for strips in loads.values():
