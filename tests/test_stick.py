@@ -499,3 +499,68 @@ def test_pcell_library_matches_batch_build(tmp_path, rules, layers):
         a = db.Region(batch.top_cell().begin_shapes_rec(index))
         b = db.Region(top.begin_shapes_rec(placed.layer(info)))
         assert (a ^ b).is_empty(), f"PCell and batch differ on {info}"
+
+
+# Rules of the spread floorplan's parts
+
+def bare(sites=40):
+    return stick.Stick("probe", sites, [])
+
+
+@pytest.mark.parametrize("run, gap, refused", [(1.1, 0.215, True), (0.9, 0.215, False), (1.1, 0.22, False)])
+def test_m1_e_takes_the_wide_part_and_a_parallel_run(rules, layers, run, gap, refused):
+    print(f"stick: a line {gap} um from a 0.4 um wide one over {run} um is {'refused' if refused else 'accepted'}")
+    diagram = bare()
+    diagram.wire("WIDE", (1.0, 2.0, 4.0, 2.4))
+    diagram.wire("THIN", (1.0, round(2.4 + gap, 3), round(1.0 + run, 3), round(2.4 + gap + 0.16, 3)))
+    if refused:
+        with pytest.raises(stick.StickError, match=r"^M1\.e"):
+            stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+    else:
+        stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+
+
+def test_m1_e_leaves_a_narrow_branch_of_a_wide_shape_alone(rules, layers):
+    print("stick: a 0.26 um branch of a wide shape may pass 0.2 um from another line")
+    diagram = bare()
+    diagram.wire("WIDE", (1.0, 2.0, 1.4, 2.4))
+    diagram.wire("WIDE", (1.4, 2.1, 4.0, 2.36))
+    diagram.wire("THIN", (1.6, 2.56, 3.8, 2.72))
+    stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+
+
+@pytest.mark.parametrize("offset, refused", [(0.0, False), (0.005, True)])
+def test_bar_contact_keeps_cnt_e_from_the_diffusion(rules, layers, offset, refused):
+    print(f"stick: a bar contact {rules.Cnt_e - offset:.3f} um from its strip is {'refused' if refused else 'accepted'}")
+    diagram = bare()
+    strip = diagram.strip("nmos", 1.0, 2.0, 1.0, ["S", stick.Gate("G", 0.5), "D"])
+    stick.Compiler(rules, {}).place_strip(strip)
+    _, x0, x1 = strip.gates[0]
+    y = round(2.0 - rules.Cnt_e - rules.Cnt_a / 2 + offset, 3)
+    diagram.bar("G", x0, x1, y)
+    centre = round((x0 + x1) / 2, 3)
+    diagram.wire("G", (round(centre - 0.13, 3), round(y - 0.5, 3), round(centre + 0.13, 3), round(y + 0.08, 3)))
+    if refused:
+        with pytest.raises(stick.StickError, match=r"^Cnt\.e"):
+            stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+    else:
+        stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+
+
+def test_bar_holds_contacts_along_its_length(rules, layers):
+    diagram = bare()
+    diagram.bar("G", 1.0, 2.0, 1.0)
+    layout = build.make_layout()
+    cell = stick.Compiler(rules, layers).compile(diagram, layout)
+    contacts = region(layout, cell, layers, "Cont.drawing")
+    expected = int((1.0 - 2 * rules.Cnt_d + rules.Cnt_b + 1e-9) // (rules.Cnt_a + rules.Cnt_b))
+    print(f"stick: a bar of 1 um holds {contacts.count()} contacts")
+    assert contacts.count() == expected == 3
+
+
+def test_tie_contacts_closer_than_cnt_b_fail(rules, layers):
+    diagram = bare()
+    pitch = round(rules.Cnt_a + rules.Cnt_b - 0.005, 3)
+    diagram.tie("ptap", (1.0, -0.15, 2.0, 0.15), "VSS", contacts=2, pitch=pitch)
+    with pytest.raises(stick.StickError, match=r"^Cnt\.b"):
+        stick.Compiler(rules, layers).compile(diagram, build.make_layout())
