@@ -209,4 +209,4 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
        deck does.
      - tests/test_ranges.py (41 grid points through the compiler's checks) and
        signoff/sg13g2_scl_variants.toml (the kit's DRC and LVS and a swing row on the extreme sizings),
-       both in the CI run of this landing.
+       both in the CI run of commit a35084a.
