@@ -76,15 +76,17 @@ def pair_items(gate, output, segments, length, contact):
     return ["TAIL"] + [sk.Gate(gate, length, contact=contact) for _ in range(segments)] + [output]
 
 
+def frame(r):
+    """The compiler, island edge, Via1 half, Via1 pad half sizes and pin height of both floorplans"""
+    compiler = sk.Compiler(rules=r, layers={})
+    return compiler, r.NW_b1 / 2, r.V1_a / 2, compiler.via_pad(), max(r.V1_a + 2 * r.V1_c1, r.Cnt_a + 2 * r.M1_c1)
+
+
 def compact(rules, w_tail=0.5, l_tail=5.335, tail_segments=3, w_pair=0.5, l_pair=0.5, pair_segments=4,
             w_load=0.7, l_load=1.4, name="scl_buf_1"):
     r = rules
     height = tech.ROW_HEIGHT
-    compiler = sk.Compiler(rules=r, layers={})
-    edge = r.NW_b1 / 2
-    via_half = r.V1_a / 2
-    pad_x, pad_y = compiler.via_pad()
-    pin_height = max(r.V1_a + 2 * r.V1_c1, r.Cnt_a + 2 * r.M1_c1)
+    compiler, edge, via_half, (pad_x, pad_y), pin_height = frame(r)
     nets = tail_nets(tail_segments)
 
     # Size the islands, each load's drain butted to its ntap
@@ -317,11 +319,7 @@ def spread(rules, w_tail=0.5, l_tail=5.335, tail_segments=3, w_pair=0.5, l_pair=
            w_load=0.7, l_load=1.4, name="scl_buf_1"):
     r = rules
     height = tech.ROW_HEIGHT
-    compiler = sk.Compiler(rules=r, layers={})
-    edge = r.NW_b1 / 2
-    via_half = r.V1_a / 2
-    pad_x, pad_y = compiler.via_pad()
-    pin_height = max(r.V1_a + 2 * r.V1_c1, r.Cnt_a + 2 * r.M1_c1)
+    compiler, edge, via_half, (pad_x, pad_y), pin_height = frame(r)
     column_inset = r.Cnt_c - r.M1_c1
     tail_count, tail_width = fingers(w_tail, NMOS_FINGER)
     pair_count, pair_width = fingers(w_pair, NMOS_FINGER)
