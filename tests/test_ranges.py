@@ -38,16 +38,6 @@ def label(params):
     return ",".join(f"{key}={value}" for key, value in params.items())
 
 
-@pytest.fixture(scope="module")
-def rules():
-    return tech.load_rules()
-
-
-@pytest.fixture(scope="module")
-def layers():
-    return tech.load_layers()
-
-
 def compile_cell(rules, layers, cell, **params):
     layout = build.make_layout()
     top = stick.Compiler(rules, layers).compile(CELLS[cell].build(rules, **params), layout)

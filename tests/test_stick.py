@@ -15,16 +15,6 @@ from scl.cells import CELLS, buf_1, tap
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.fixture(scope="module")
-def rules():
-    return tech.load_rules()
-
-
-@pytest.fixture(scope="module")
-def layers():
-    return tech.load_layers()
-
-
 def compile_buf(rules, layers, **params):
     layout = build.make_layout()
     return stick.Compiler(rules, layers).compile(buf_1.build(rules, **params), layout), layout

@@ -4,6 +4,7 @@ import ast
 import hashlib
 import itertools
 import json
+import math
 import multiprocessing
 import os
 import re
@@ -154,35 +155,54 @@ def greatest(values):
 
 # Arithmetic and logic of the configuration
 
-def arithmetic(text, names):
-    """Value of arithmetic (+ - * / and parentheses) on numbers and named values"""
+def arithmetic(text, names, error=None, powers=False, functions=None, shown=None):
+    """Value of numbers, named values, + - * / and parentheses, with ** and the given functions if asked"""
+    error = error or CharacterisationError
+    label = repr(shown if shown is not None else text)
+    functions = functions or {}
     try:
         tree = ast.parse(str(text).strip(), mode="eval")
-    except SyntaxError as error:
-        raise CharacterisationError(f"{text!r} is no arithmetic: {error.msg}") from None
+    except SyntaxError as problem:
+        raise error(f"{label} is no expression: {problem.msg}") from None
     known = {key.lower(): float(value) for key, value in names.items()}
+    operators = (ast.Add, ast.Sub, ast.Mult, ast.Div) + ((ast.Pow,) if powers else ())
+    allowed = "+ - * /" + (" **" if powers else "") + "".join(f", {name}" for name in functions)
 
     def value(node):
         if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
             return float(node.value)
         if isinstance(node, ast.Name):
             if node.id.lower() not in known:
-                raise CharacterisationError(f"{text!r} names {node.id}, which is not one of {', '.join(sorted(known))}")
+                raise error(f"{label} names {node.id}, which is not one of {', '.join(sorted(known))}")
             return known[node.id.lower()]
         if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
             return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
-        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+        if isinstance(node, ast.BinOp) and isinstance(node.op, operators):
             left, right = value(node.left), value(node.right)
-            if isinstance(node.op, ast.Add):
-                return left + right
-            if isinstance(node.op, ast.Sub):
-                return left - right
-            if isinstance(node.op, ast.Mult):
-                return left * right
-            if right == 0:
-                raise CharacterisationError(f"{text!r} divides by zero")
-            return left / right
-        raise CharacterisationError(f"{text!r} holds something other than numbers, names and + - * /")
+            try:
+                if isinstance(node.op, ast.Add):
+                    result = left + right
+                elif isinstance(node.op, ast.Sub):
+                    result = left - right
+                elif isinstance(node.op, ast.Mult):
+                    result = left * right
+                elif isinstance(node.op, ast.Div):
+                    result = left / right
+                else:
+                    result = left ** right
+            except (ZeroDivisionError, OverflowError) as problem:
+                raise error(f"{label} cannot be evaluated: {problem}") from None
+            if not isinstance(result, float) or not math.isfinite(result):
+                raise error(f"{label} gives no finite real number")
+            return result
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id.lower() in functions
+                and len(node.args) == 1 and not node.keywords):
+            argument = value(node.args[0])
+            try:
+                return functions[node.func.id.lower()](argument)
+            except (ValueError, OverflowError):
+                raise error(f"{label} takes {node.func.id} of {argument:.6g}") from None
+        raise error(f"{label} holds something other than numbers, names, {allowed} and parentheses")
 
     return value(tree.body)
 

@@ -1,6 +1,5 @@
 # Island junction capacitors
 import argparse
-import ast
 import json
 import math
 import re
@@ -57,50 +56,8 @@ def evaluate(text, names):
     source = str(text).strip()
     if len(source) >= 2 and (source[0], source[-1]) in (("'", "'"), ("{", "}")):
         source = source[1:-1]
-    try:
-        tree = ast.parse(spice_numbers(source).strip(), mode="eval")
-    except SyntaxError as error:
-        raise IslandError(f"{text!r} is no expression: {error.msg}") from None
-    known = {key.lower(): float(value) for key, value in names.items()}
-
-    def value(node):
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
-            return float(node.value)
-        if isinstance(node, ast.Name):
-            if node.id.lower() not in known:
-                raise IslandError(f"{text!r} names {node.id}, which is not one of {', '.join(sorted(known))}")
-            return known[node.id.lower()]
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
-            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
-        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div, ast.Pow)):
-            left, right = value(node.left), value(node.right)
-            try:
-                if isinstance(node.op, ast.Add):
-                    result = left + right
-                elif isinstance(node.op, ast.Sub):
-                    result = left - right
-                elif isinstance(node.op, ast.Mult):
-                    result = left * right
-                elif isinstance(node.op, ast.Div):
-                    result = left / right
-                else:
-                    result = left ** right
-            except (ZeroDivisionError, OverflowError) as error:
-                raise IslandError(f"{text!r} cannot be evaluated: {error}") from None
-            if not isinstance(result, float) or not math.isfinite(result):
-                raise IslandError(f"{text!r} gives no finite real number")
-            return result
-        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id.lower() in FUNCTIONS
-                and len(node.args) == 1 and not node.keywords):
-            argument = value(node.args[0])
-            try:
-                return FUNCTIONS[node.func.id.lower()](argument)
-            except (ValueError, OverflowError):
-                raise IslandError(f"{text!r} takes {node.func.id} of {argument:.6g}") from None
-        raise IslandError(f"{text!r} holds something other than numbers, names, + - * / **, "
-                          f"{', '.join(FUNCTIONS)} and parentheses")
-
-    return value(tree.body)
+    return characterize.arithmetic(spice_numbers(source), names, IslandError, powers=True, functions=FUNCTIONS,
+                                    shown=text)
 
 
 def spice_lines(text):
