@@ -331,7 +331,7 @@ def run(args):
     # Read the inputs
     islands = read_islands(args.islands.replace("{cell}", args.cell), args.cell)
     fixture = fixture_text(args.config, args.cell)
-    lines = stimulus(read_file(args.stimulus, "stimulus deck"), fixture)
+    lines = stimulus(read_file(args.stimulus.replace("{cell}", args.cell), "stimulus deck"), fixture)
     text = netlist_with_islands(read_file(netlist, "netlist"), args.cell, islands, args.substrate)
 
     # Write the deck beside a copy of the netlist
@@ -363,7 +363,7 @@ def main(argv=None):
     parser.add_argument("--cell", default="scl_buf_1")
     parser.add_argument("--config", default="signoff/sg13g2_scl.toml", help="configuration that holds the fixture")
     parser.add_argument("--islands", default="build/netlist/{cell}.islands.json")
-    parser.add_argument("--stimulus", default="benches/scl_buf_1_edges.sp", help="deck whose stimulus is used")
+    parser.add_argument("--stimulus", default="benches/{cell}_edges.sp", help="deck whose stimulus is used")
     parser.add_argument("--substrate", default="VSS", help="net of the junctions' substrate side")
     args = parser.parse_args(argv)
     try:

@@ -12,9 +12,16 @@ DEFAULTS = {
         "w_pair": 0.5, "l_pair": 0.5, "pair_segments": 4,
         "w_load": 0.7, "l_load": 1.4,
     },
+    "scl_sfbuf_1": {"sink_ratio": 1, "w_follow": 0.5, "l_follow": 0.5},
     "scl_tap": {"sites": 2},
+    "scl_tie": {},
 }
-COUNTS = {"tail_segments", "pair_segments", "sites"}
+COUNTS = {"tail_segments", "pair_segments", "sites", "sink_ratio"}
+
+# Accepted ranges of the cells whose schematic checks them, as (lowest, highest); whole numbers for counts
+RANGES = {
+    "scl_sfbuf_1": {"sink_ratio": (1, 4), "w_follow": (0.30, 1.00), "l_follow": (0.13, 4.00)},
+}
 
 
 def fingers(width, limit):
@@ -46,4 +53,9 @@ def sizes(cell, params):
             raise ValueError(f"{key} = {value!r} is not a whole number")
         if value <= 0:
             raise ValueError(f"{key} = {value!r} is not positive")
+
+        # Refuse a value outside its range
+        low, high = RANGES.get(cell, {}).get(key, (None, None))
+        if low is not None and not low - 1e-9 <= value <= high + 1e-9:
+            raise ValueError(f"{key} = {value!r} is outside its range, {low:g} to {high:g}")
     return {**known, **params}

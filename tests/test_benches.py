@@ -46,9 +46,16 @@ def corner(name, config=CONFIG):
 
 
 def fixture_text(config=CONFIG):
+    """scl_buf_1's own fixture, or else the library's"""
     for entry in entries("cell", config):
         if entry.get("name") == "scl_buf_1" and "fixture" in entry:
             return entry["fixture"]
+    top = tomllib.loads(config.read_text())
+    included = top.get("include", [])
+    for table in [top] + [tomllib.loads((ROOT / name).read_text()) for name in
+                          ([included] if isinstance(included, str) else included)]:
+        if "fixture" in table.get("library", {}):
+            return table["library"]["fixture"]
     raise BenchError(f"{config.name} gives scl_buf_1 no fixture")
 
 
@@ -57,10 +64,10 @@ def circuit_lines(text):
     return [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
 
-def ngspice_cell(cdl):
+def ngspice_cell(cdl, cell="scl_buf_1"):
     """The CDL text for ngspice, where the kit's MOS devices are subcircuits, so their M elements become X calls."""
-    if not re.search(r"(?im)^\.subckt\s+scl_buf_1\s", cdl):
-        raise BenchError("the CDL defines no subcircuit scl_buf_1")
+    if not re.search(rf"(?im)^\.subckt\s+{cell}\s", cdl):
+        raise BenchError(f"the CDL defines no subcircuit {cell}")
     lines = []
     for line in cdl.splitlines():
         words = line.split()
@@ -70,7 +77,7 @@ def ngspice_cell(cdl):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(deck, corner_name, folder, **overrides):
+def run_deck(deck, corner_name, folder, cdl=CDL, cell="scl_buf_1", **overrides):
     """Run a bench deck on the CDL at a corner, in a folder of its own, and return the log.
 
     The wrapper loads the kit's models and the temperature, which signoff supplies when it runs the
@@ -82,7 +89,7 @@ def run_deck(deck, corner_name, folder, **overrides):
     entry = corner(corner_name)
     folder.mkdir(parents=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    (folder / "cell.spice").write_text(ngspice_cell(CDL.read_text()))
+    (folder / "cell.spice").write_text(ngspice_cell(Path(cdl).read_text(), cell))
 
     # Replace the title and the end
     body = [line for line in deck.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
@@ -349,3 +356,127 @@ def test_offset_deck_refuses_a_sweep_of_the_wrong_length(tmp_path, steps, length
     with pytest.raises(BenchError, match=f"Error: the sweep has {length} points"):
         run_deck(deck, "tt", tmp_path / "run")
     assert printed_count((tmp_path / "run" / "run.log").read_text(), "offset_mv") == 0
+
+
+# scl_sfbuf_1 and scl_tie, on the writer's CDL until cdl/ holds them
+
+HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
+SF_EDGES = ROOT / "benches" / "scl_sfbuf_1_edges.sp"
+SF_RATE = ROOT / "benches" / "scl_sfbuf_1_rate.sp"
+SF_CHAIN = ROOT / "benches" / "scl_sfbuf_1_chain.sp"
+TIE_LEVELS = ROOT / "benches" / "scl_tie_levels.sp"
+SF_FIGURES = EDGE_FIGURES + ["core_swing_ut", "gain", "shift_high_mv", "shift_low_mv", "high_drop_mv"]
+CHAIN_FIGURES = ["stage1_swing_ut", "stage2_swing_ut", "swing_y_ut", "swing_y_n_ut", "swing_ut"]
+
+
+@pytest.fixture(scope="module")
+def fresh_cdl(tmp_path_factory):
+    if not HDL21_PYTHON.exists():
+        pytest.skip("build/venv-hdl21 is absent; make creates it from requirements-hdl21.txt")
+    folder = tmp_path_factory.mktemp("cdl")
+    subprocess.run([str(HDL21_PYTHON), str(ROOT / "schematic" / "write_cdl.py"), "--out", str(folder)], check=True, cwd=ROOT)
+    return folder
+
+
+def test_new_decks_carry_the_configured_fixture():
+    fixture = circuit_lines(fixture_text())
+    for deck in (SF_EDGES, SF_RATE, SF_CHAIN, TIE_LEVELS):
+        print(f"comparing the fixture of {deck.name}")
+        lines = circuit_lines(deck.read_text())
+        assert fixture[0] in lines, f"{deck.name} lacks the fixture"
+        start = lines.index(fixture[0])
+        assert lines[start:start + len(fixture)] == fixture
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_follower_edges_deck(tmp_path, fresh_cdl, name):
+    print(f"follower edges deck at {name}")
+    entry = corner(name)
+    got = figures(run_deck(SF_EDGES, name, tmp_path / name, fresh_cdl / "scl_sfbuf_1.cdl", "scl_sfbuf_1"), SF_FIGURES)
+    print(got)
+    thermal = BOLTZMANN_PER_CHARGE * (entry["temp"] + 273.15)
+    assert got["swing_ut"] == pytest.approx(got["swing_mv"] / 1e3 / thermal, rel=1e-4)
+
+    # Hold the gain to the ratio of the two swings, and the shifts to their difference
+    assert got["gain"] == pytest.approx(got["swing_ut"] / got["core_swing_ut"], rel=1e-3)
+    assert got["shift_high_mv"] - got["shift_low_mv"] == pytest.approx(got["core_swing_ut"] * thermal * 1e3 - got["swing_mv"], abs=0.05)
+
+    # Count the core, both followers and both sinks, and not the fixture
+    iref_na = entry["params"]["iref"] * 1e9
+    assert 2.5 * iref_na < got["idd_na"] < 3.5 * iref_na
+    assert got["delay_ns"] == pytest.approx(max(got["delay_rise_ns"], got["delay_fall_ns"]), rel=1e-6)
+
+
+def test_follower_rate_deck_bracket_ends(tmp_path, fresh_cdl):
+    print("follower rate deck at tt, ends of the bracket only")
+    log = run_deck(SF_RATE, "tt", tmp_path / "ends", fresh_cdl / "scl_sfbuf_1.cdl", "scl_sfbuf_1", steps=0)
+    assert printed_count(log, "y_reached_high") == 2
+    assert figures(log, ["fmax_mhz"])["fmax_mhz"] == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_chain_deck_holds_its_swing_and_reads_a_wrong_sense(tmp_path, fresh_cdl, name):
+    print(f"chain deck at {name}")
+    got = figures(run_deck(SF_CHAIN, name, tmp_path / "right", fresh_cdl / "scl_sfbuf_1.cdl", "scl_sfbuf_1"), CHAIN_FIGURES)
+    print(got)
+    assert got["swing_ut"] == pytest.approx(min(got["swing_y_ut"], got["swing_y_n_ut"]), rel=1e-6)
+    assert 4 < got["swing_ut"] < 6
+
+    # Cross the outputs of the middle stage in a copy; the last stage then reads a negative swing
+    text = SF_CHAIN.read_text()
+    for old, new in (("Xh2 h1 h1_n h2 h2_n", "Xh2 h1 h1_n h2_n h2"), ("Xl2 l1 l1_n l2 l2_n", "Xl2 l1 l1_n l2_n l2")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    crossed = tmp_path / "crossed.sp"
+    crossed.write_text(text)
+    wrong = figures(run_deck(crossed, name, tmp_path / "wrong", fresh_cdl / "scl_sfbuf_1.cdl", "scl_sfbuf_1"), CHAIN_FIGURES)
+    print(wrong)
+    assert wrong["swing_ut"] < -4
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_tie_levels_deck(tmp_path, fresh_cdl, name):
+    print(f"tie deck at {name}")
+    entry = corner(name)
+    got = figures(run_deck(TIE_LEVELS, name, tmp_path / name, fresh_cdl / "scl_tie.cdl", "scl_tie"),
+                  ["hi_drop_ut", "lo_swing_ut", "lo_swing_mv", "idd_na"])
+    print(got)
+    thermal = BOLTZMANN_PER_CHARGE * (entry["temp"] + 273.15)
+    assert got["lo_swing_ut"] == pytest.approx(got["lo_swing_mv"] / 1e3 / thermal, rel=1e-4)
+    assert 0 <= got["hi_drop_ut"] < 0.1
+    assert got["lo_swing_mv"] == pytest.approx(entry["params"]["vsw"] * 1e3, rel=0.05)
+    assert got["idd_na"] == pytest.approx(entry["params"]["iref"] * 1e9, rel=0.05)
+
+
+def slope_deck(entry, gate_volts, iref):
+    """The follower device alone: its gain into an ideal sink, and its slope factor with its source held there"""
+    return "\n".join([
+        "follower gain against its slope factor",
+        f".param vdd={entry['vdd']} vg0={gate_volts}",
+        "Vdd d 0 {vdd}", "Vg g 0 {vg0}",
+        "Xf d g s 0 sg13_lv_nmos w=0.5u l=0.5u", f"Isink s 0 {iref}",
+        "Vs s2 0 0", "Xn d g s2 0 sg13_lv_nmos w=0.5u l=0.5u",
+        "Bthermal thermal 0 V = 8.617333262e-5*(temper + 273.15)",
+        ".control", "op", "let held_volts = v(s)", "set held = $&held_volts", "alter Vs dc = $held",
+        f"dc Vg {gate_volts - 1e-3} {gate_volts + 1.0001e-3} 1m",
+        "let follower_gain = (v(s)[2] - v(s)[0])/2e-3",
+        "let slope_n = 2e-3/(v(thermal)[1]*ln(i(Vs)[2]/i(Vs)[0]))",
+        "let held_na = abs(i(Vs)[1])*1e9",
+        "print follower_gain slope_n held_na", ".endc", ".end", ""])
+
+
+# Hand check: a follower whose bulk is at VSS has a gain of 1/n, with n from the same device at the same current
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_follower_gain_against_the_slope_factor(tmp_path, fresh_cdl, name):
+    entry = corner(name)
+    cell = figures(run_deck(SF_EDGES, name, tmp_path / "cell", fresh_cdl / "scl_sfbuf_1.cdl", "scl_sfbuf_1"), SF_FIGURES)
+    gate = entry["vdd"] - (cell["high_drop_mv"] - cell["shift_high_mv"]) / 1e3
+    deck = tmp_path / "slope.sp"
+    deck.write_text(slope_deck(entry, round(gate, 6), entry["params"]["iref"]))
+    got = figures(run_deck(deck, name, tmp_path / "slope", fresh_cdl / "scl_sfbuf_1.cdl", "scl_sfbuf_1"),
+                  ["follower_gain", "slope_n", "held_na"])
+    print(f"{name}: cell gain {cell['gain']:.4f}, lone follower {got['follower_gain']:.4f}, 1/n {1 / got['slope_n']:.4f}")
+    assert got["held_na"] == pytest.approx(entry["params"]["iref"] * 1e9, rel=0.01)
+    assert cell["gain"] == pytest.approx(1 / got["slope_n"], rel=0.10)
+    assert got["follower_gain"] == pytest.approx(1 / got["slope_n"], rel=0.10)
+    assert cell["gain"] == pytest.approx(got["follower_gain"], rel=0.02)

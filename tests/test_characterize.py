@@ -565,3 +565,113 @@ def test_a_corner_without_iref_stops_the_characterisation(tmp_path, monkeypatch)
     with pytest.raises(CharacterisationError, match="corner tt_1na has no positive params.iref"):
         ch.characterise(path, CASES / "netlists", tmp_path / "out", 1, root)
     assert not (tmp_path / "out" / "tt").exists()
+
+
+# Tie cells and the follower buffer
+
+TIE_CONFIG = CASES / "tie_config.toml"
+
+
+def load_tie():
+    config = ch.read_config(TIE_CONFIG, ROOT)
+    return config, ch.corners(config), ch.cells(config, CASES / "tie_netlists")
+
+
+def tie_waves(run, high=1.2, low=1.046, drift=0.0):
+    """Waves of an ideal tie: HI and LO flat, with a drift that ends at the given levels"""
+    stop = run.stop()
+    time = np.linspace(0, stop, 401)
+    waves = {"time": time, "v(hi)": np.full_like(time, high), "v(lo)": low + drift * (1 - time / stop)}
+    for port, amperes in (("vdd", 10e-9), ("vss", -10e-9)):
+        waves[f"i(vsense_{port})"] = np.full_like(time, amperes)
+        waves[f"i(vbench_{port})"] = np.full_like(time, -3 * amperes)
+    waves["v(vbn)"], waves["v(vbp)"] = np.full_like(time, 0.2095), np.full_like(time, 0.93)
+    return waves
+
+
+def test_follower_buffer_has_the_buffer_logic():
+    assert ch.LOGIC["scl_sfbuf_1"] == ch.LOGIC["scl_buf_1"]
+    for state in ch.LOGIC["scl_sfbuf_1"]["states"]:
+        assert ch.logic_value("A ^ A_N", state) == 1
+        assert ch.logic_value("A", state) != ch.logic_value("!A", state)
+
+
+def test_tie_cell_reads_its_constants():
+    _, _, (tie,) = load_tie()
+    print(f"tie outputs {tie.outputs()}, inputs {tie.inputs()}")
+    assert tie.constants == {"HI": 1, "LO": 0}
+    assert tie.outputs() == ["HI", "LO"] and tie.inputs() == []
+
+
+def test_tie_cell_without_levels_or_fixture_raises():
+    for key, value, message in (("levels", {"HI": ["vdd - 0.9*vsw", "vdd - 0.1*vsw"]}, "no levels for LO"),
+                                ("fixture", "", "no fixture")):
+        config = ch.read_config(TIE_CONFIG, ROOT)
+        config["cell"][0][key] = value
+        with pytest.raises(CharacterisationError, match=message):
+            ch.cells(config, CASES / "tie_netlists")
+
+
+def test_tie_cell_with_another_signal_port_raises(tmp_path):
+    text = (CASES / "tie_netlists" / "scl_tie.spice").read_text().replace("scl_tie HI LO", "scl_tie HI LOW")
+    (tmp_path / "scl_tie.spice").write_text(text)
+    config = ch.read_config(TIE_CONFIG, ROOT)
+    config["cell"][0]["ports"] = "HI LOW VDD VSS VBN VBP"
+    config["cell"][0]["levels"]["LOW"] = ["vdd - 0.9*vsw", "vdd - 0.1*vsw"]
+    with pytest.raises(CharacterisationError, match="its constants are HI LO"):
+        ch.cells(config, tmp_path)
+
+
+def test_measure_constants_of_an_ideal_tie(tmp_path):
+    _, corners, (tie,) = load_tie()
+    run = ch.ConstantRun(tie, corners[0], tmp_path, "/nokit")
+    found = ch.measure_constants(run, tie_waves(run))
+    print(found)
+    assert found["output_levels_v"] == {"HI": 1.2, "LO": 1.046}
+    assert found["leakage_nw"] == pytest.approx(12.0)
+    assert found["bench_power_nw"] == pytest.approx(36.0)
+    assert found["bias_v"] == {"VBN": 0.2095, "VBP": 0.93}
+
+
+@pytest.mark.parametrize("pin, inside, outside", [
+    ("HI", dict(high=1.2 - 0.1 * 0.154 + 1e-6), dict(high=1.2 - 0.1 * 0.154 - 1e-6)),
+    ("LO", dict(low=1.2 - 0.9 * 0.154 - 1e-6), dict(low=1.2 - 0.9 * 0.154 + 1e-6)),
+])
+def test_measure_constants_just_inside_and_just_past_a_level(tmp_path, pin, inside, outside):
+    _, corners, (tie,) = load_tie()
+    run = ch.ConstantRun(tie, corners[0], tmp_path, "/nokit")
+    ch.measure_constants(run, tie_waves(run, **inside))
+    with pytest.raises(MeasurementError, match=f"{pin} settles at"):
+        ch.measure_constants(run, tie_waves(run, **outside))
+
+
+def test_measure_constants_refuses_a_drifting_output(tmp_path):
+    _, corners, (tie,) = load_tie()
+    run = ch.ConstantRun(tie, corners[0], tmp_path, "/nokit")
+    limit = ch.SETTLED_SHARE * 0.8 * 0.154
+
+    # Drift over the last quarter by just under and just over the limit
+    ch.measure_constants(run, tie_waves(run, drift=0.99 * limit / 0.25))
+    with pytest.raises(MeasurementError, match="LO still moves"):
+        ch.measure_constants(run, tie_waves(run, drift=1.01 * limit / 0.25))
+
+
+def test_measure_constants_refuses_a_truncated_run(tmp_path):
+    _, corners, (tie,) = load_tie()
+    run = ch.ConstantRun(tie, corners[0], tmp_path, "/nokit")
+    waves = {name: values[:-40] for name, values in tie_waves(run).items()}
+    with pytest.raises(MeasurementError, match="ends at"):
+        ch.measure_constants(run, waves)
+
+
+def test_tie_characterisation_writes_its_record(tmp_path, monkeypatch):
+    root = kit_root()
+    print("characterising scl_tie at tt under the replica fixture")
+    monkeypatch.chdir(ROOT)
+    ch.characterise(TIE_CONFIG, CASES / "tie_netlists", tmp_path, 1, root)
+    record = json.loads((tmp_path / "tt" / "scl_tie.json").read_text())
+    print({key: record[key] for key in ("output_levels_v", "leakage_nw", "bias_v")})
+    assert record["outputs"] == {"HI": "1", "LO": "0"} and "arcs" not in record
+    assert record["output_levels_v"]["HI"] == pytest.approx(1.2, abs=1e-3)
+    assert 1.2 - record["output_levels_v"]["LO"] == pytest.approx(0.154, rel=0.05)
+    assert record["leakage_nw"] == pytest.approx(12.0, rel=0.05)

@@ -312,3 +312,58 @@ def test_results_read_a_clean_log():
 def test_results_refuse_a_bad_log(log, message):
     with pytest.raises(leakage.LeakageError, match=message):
         leakage.results(log, ["y_low"])
+
+
+# The follower buffer, whose islands sit on its inner nets YC and YC_N
+
+LIBRARY_SCL = ROOT / "signoff" / "sg13g2_scl.cells.toml"
+
+
+def follower_bench(folder, islands):
+    """Run the bench on scl_sfbuf_1 with its own edges deck, whose fixture is the library's."""
+    shutil.copy(CASES / "scl_sfbuf_1.spice", folder / "cells.spice")
+    config = folder.parent / "sfbuf.toml"
+    fixture = leakage.fixture_text(LIBRARY_SCL, "scl_buf_1")
+    config.write_text(f'[[cell]]\nname = "scl_sfbuf_1"\nfixture = """{fixture}"""\n')
+    env = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                        "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_CORNER": "tt"}
+    env.pop("SPICE_USERINIT_DIR", None)
+    done = subprocess.run([sys.executable, str(SCRIPT), "--cell", "scl_sfbuf_1", "--config", str(config),
+                           "--islands", str(islands)], cwd=ROOT, env=env, capture_output=True, text=True)
+    print(done.stderr.strip())
+    return done.returncode, done.stdout, done.stderr
+
+
+@needs_ngspice
+def test_bench_reads_a_known_leakage_on_inner_nets(tmp_path):
+    print("running the bench on scl_sfbuf_1 with a fixed-current junction on YC and YC_N")
+    folder = signoff_folder(tmp_path, junction=CASES / "known_junction.lib")
+    status, stdout, _ = follower_bench(folder, CASES / "sfbuf_inner.islands.json")
+    assert status == 0
+    values = printed(stdout)
+    print(values)
+    assert values["leak_yc_pa"] == pytest.approx(2 * 6.0 + 0.5 * 11.0, rel=1e-3)
+    assert values["leak_yc_n_pa"] == pytest.approx(2 * 2.0 + 0.5 * 6.0, rel=1e-3)
+    assert 4 < values["swing_ut"] < 6
+    assert 25 < values["idd_na"] < 35
+    assert "Xleak_0 island_leak_0 VSS ddnwpsub" in (folder / "islands.spice").read_text()
+
+
+def test_inner_net_missing_from_the_netlist_fails():
+    islands = leakage.read_islands(CASES / "sfbuf_inner.islands.json", "scl_sfbuf_1")
+    text = (CASES / "scl_sfbuf_1.spice").read_text().replace("YC_N", "YB_N")
+    with pytest.raises(leakage.LeakageError, match="the island net YC_N is not in .subckt scl_sfbuf_1"):
+        leakage.netlist_with_islands(text, "scl_sfbuf_1", islands, "VSS")
+
+
+def test_default_stimulus_follows_the_cell(tmp_path):
+    env = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(CASES / "known_junction.lib"),
+                        "SIGNOFF_NETLIST": str(CASES / "scl_sfbuf_1.spice")}
+    done = subprocess.run([sys.executable, str(SCRIPT), "--cell", "scl_nokit", "--config", str(TEST_CONFIG),
+                           "--islands", str(CASES / "sfbuf_inner.islands.json")], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    print(done.stderr.strip())
+    assert done.returncode == 1 and "no island record of scl_nokit" in done.stderr
+    assert leakage.main.__defaults__ == (None,)
+    parser_default = "benches/{cell}_edges.sp"
+    assert parser_default in SCRIPT.read_text()

@@ -208,9 +208,12 @@ def test_tap(tmp_path):
     assert "OBS" not in text
 
 
+BUFFER_PORTS = ("A", "A_N", "Y", "Y_N", "VDD", "VSS", "VBN", "VBP")
+
+
 def test_port_table(tmp_path):
     print("checking that an explicit port table sets directions")
-    ports = dict(lef.DEFAULT_PORTS)
+    ports = {name: lef.DEFAULT_PORTS[name] for name in BUFFER_PORTS}
     ports["VBN"] = lef.Port("OUTPUT", "ANALOG", "ABUTMENT")
     text = lef.write_macro(build(tmp_path), ports=ports)
     block = re.search(r"  PIN VBN\n(.*?)  END VBN\n", text, re.DOTALL).group(1)
@@ -219,7 +222,8 @@ def test_port_table(tmp_path):
 
 def test_port_table_missing_label(tmp_path):
     print("checking that a listed port with no label fails")
-    ports = dict(lef.DEFAULT_PORTS, IREF=lef.Port("INPUT", "ANALOG", None))
+    ports = {name: lef.DEFAULT_PORTS[name] for name in BUFFER_PORTS}
+    ports["IREF"] = lef.Port("INPUT", "ANALOG", None)
     with pytest.raises(lef.LefError, match="port IREF has no label"):
         lef.write_macro(build(tmp_path), ports=ports)
 

@@ -186,3 +186,52 @@ def test_command_fails_with_a_message(tmp_path, capsys):
     assert liberty.main(["--char", str(tmp_path / "absent"), "--out", str(tmp_path / "lib")]) == 1
     assert "no characterisation folder" in capsys.readouterr().err
     assert liberty.main(["--char", str(RECORDS), "--out", str(tmp_path / "lib"), "--lef-dir", str(LEF)]) == 0
+
+
+# The tie cell
+
+TIE_SIZE = {"scl_tie": (2.88, 6.3)}
+
+
+def with_tie(tmp_path):
+    """The test records with a tie record at each corner"""
+    folder = copy_records(tmp_path)
+    record = json.loads((CASES / "scl_tie.json").read_text())
+    for corner in ("tt", "ss"):
+        record["corner"] = json.loads((folder / corner / "scl_tap.json").read_text())["corner"]
+        (folder / corner / "scl_tie.json").write_text(json.dumps(record))
+    return folder
+
+
+def tie_cell(text):
+    cells = {cell.args[0]: cell for cell in parse_liberty(text).all("cell")}
+    return cells["scl_tie"]
+
+
+def test_tie_pins_are_constants_without_arcs(tmp_path):
+    texts = written(tmp_path, with_tie(tmp_path), given_sizes=TIE_SIZE)
+    tie = tie_cell(texts["sg13g2_scl_tt.lib"])
+    print(f"scl_tie: {tie.attributes}")
+    assert tie.attributes["area"] == "18.144" and tie.attributes["cell_leakage_power"] == "12.0003"
+    pins = {pin.args[0]: pin for pin in tie.all("pin")}
+    assert pins["HI"].attributes["function"] == "1" and pins["LO"].attributes["function"] == "0"
+    for name in ("HI", "LO"):
+        assert pins[name].attributes["direction"] == "output"
+        assert not pins[name].all("timing") and not pins[name].all("internal_power")
+    assert pins["VBN"].attributes["is_analog"] == "true"
+    assert sorted(pin.args[0] for pin in tie.all("pg_pin")) == ["VDD", "VSS"]
+    assert not tie.all("leakage_power")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record.pop("leakage_nw"), "scl_tie leakage is None"),
+    (lambda record: record.update(leakage_nw="12"), "scl_tie leakage is '12'"),
+    (lambda record: record["outputs"].update(HI="2"), "HI has the function '2'"),
+    (lambda record: record["outputs"].update(LO="!HI"), "LO has the function '!HI'"),
+    (lambda record: record["outputs"].pop("LO"), "port LO is no supply, bias, input or output"),
+])
+def test_garbled_tie_records_raise(tmp_path, change, message):
+    folder = with_tie(tmp_path)
+    edit_record(folder, "tt", "scl_tie", change)
+    with pytest.raises(LibertyError, match=message):
+        written(tmp_path, folder, given_sizes=TIE_SIZE)

@@ -407,7 +407,7 @@ def test_library_variants_read():
     print(f"variants: {', '.join(variants)}")
     assert variants
     for name, (cell, params) in variants.items():
-        assert cell in CELLS, name
+        assert cell in sizing.DEFAULTS, name
         assert set(params) <= set(sizing.DEFAULTS[cell]), name
 
 
@@ -521,3 +521,137 @@ def test_library_variants_written(tmp_path):
         assert f"schematic/{cell}.py" in (folder / f"{name}.cdl").read_text().splitlines()[1]
         if cell == "scl_buf_1":
             check_load_bulks(devices)
+
+
+# The follower buffer and the tie, read from a fresh CDL until cdl/ holds them
+
+NEW_CELLS = ("scl_sfbuf_1", "scl_tie")
+PORTS |= {"scl_sfbuf_1": ["A", "A_N", "Y", "Y_N", "VDD", "VSS", "VBN", "VBP"],
+          "scl_tie": ["HI", "LO", "VDD", "VSS", "VBN", "VBP"]}
+
+
+def core_devices(gates, outputs):
+    """scl_buf_1's core at its default sizes: M1 on gates[0] into outputs[1], M2 on gates[1] into outputs[0]"""
+    found = {name: value for name, value in DEVICES["scl_buf_1"].items() if name.startswith("MT")}
+    for number, (gate, drain) in ((1, (gates[0], outputs[1])), (2, (gates[1], outputs[0]))):
+        nodes = [drain, f"{drain}1", f"{drain}2", f"{drain}3", "TAIL"]
+        for k, letter in enumerate("ABCD"):
+            found[f"M{number}{letter}"] = ("sg13_lv_nmos", (nodes[k], gate, nodes[k + 1], "VSS"), 0.5, 0.5)
+    for number, drain in ((1, outputs[0]), (2, outputs[1])):
+        found[f"ML{number}"] = ("sg13_lv_pmos", (drain, "VBP", "VDD", drain), 0.7, 1.4)
+    return found
+
+
+DEVICES["scl_sfbuf_1"] = core_devices(("A", "A_N"), ("YC", "YC_N")) | {
+    "MF1": ("sg13_lv_nmos", ("VDD", "YC", "Y", "VSS"), 0.5, 0.5),
+    "MF2": ("sg13_lv_nmos", ("VDD", "YC_N", "Y_N", "VSS"), 0.5, 0.5),
+    "MS1A": ("sg13_lv_nmos", ("Y", "VBN", "Y1", "VSS"), 0.5, 5.335),
+    "MS1B": ("sg13_lv_nmos", ("Y1", "VBN", "Y2", "VSS"), 0.5, 5.335),
+    "MS1C": ("sg13_lv_nmos", ("Y2", "VBN", "VSS", "VSS"), 0.5, 5.335),
+    "MS2A": ("sg13_lv_nmos", ("Y_N", "VBN", "Y_N1", "VSS"), 0.5, 5.335),
+    "MS2B": ("sg13_lv_nmos", ("Y_N1", "VBN", "Y_N2", "VSS"), 0.5, 5.335),
+    "MS2C": ("sg13_lv_nmos", ("Y_N2", "VBN", "VSS", "VSS"), 0.5, 5.335),
+}
+DEVICES["scl_tie"] = core_devices(("TAIL", "HI"), ("LO", "HI"))
+INNER_NETS |= {
+    "scl_sfbuf_1": {"TAIL", "TAIL1", "TAIL2", "YC", "YC_N", "YC1", "YC2", "YC3", "YC_N1", "YC_N2", "YC_N3",
+                    "Y1", "Y2", "Y_N1", "Y_N2"},
+    "scl_tie": {"TAIL", "TAIL1", "TAIL2", "HI1", "HI2", "HI3", "LO1", "LO2", "LO3"},
+}
+
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    """The writer's CDL of every cell, in a folder of the test's own"""
+    if not HDL21_PYTHON.exists():
+        pytest.skip("build/venv-hdl21 is absent; make creates it from requirements-hdl21.txt")
+    folder = tmp_path_factory.mktemp("cdl")
+    print(f"writing the schematics into {folder}")
+    subprocess.run([str(HDL21_PYTHON), str(WRITER), "--out", str(folder)], check=True, cwd=ROOT)
+    return folder
+
+
+@pytest.mark.parametrize("cell", NEW_CELLS)
+def test_new_cell_ports_devices_and_inner_nets(fresh, cell):
+    ports, devices = read_cell(fresh / f"{cell}.cdl", cell)
+    print(f"{cell}: {len(devices)} devices")
+    check_ports(cell, ports)
+    check_devices(cell, devices)
+    check_load_bulks(devices)
+    nets = {net for _, device_nets, _ in devices.values() for net in device_nets}
+    assert nets - set(ports) == INNER_NETS[cell]
+    assert f"schematic/{cell}.py" in (fresh / f"{cell}.cdl").read_text().splitlines()[1]
+
+
+def test_tie_has_no_gate_on_a_rail(fresh):
+    _, devices = read_cell(fresh / "scl_tie.cdl", "scl_tie")
+    gates = {name: nets[1] for name, (_, nets, _) in devices.items()}
+    print(f"scl_tie gates: {sorted(set(gates.values()))}")
+    assert not {"VDD", "VSS"} & set(gates.values())
+
+    # Hold the A device off with its gate on its own source
+    assert devices["M1D"][1][1] == devices["M1D"][1][2] == "TAIL"
+
+
+def test_follower_outputs_are_sources_of_bulk_grounded_followers(fresh):
+    _, devices = read_cell(fresh / "scl_sfbuf_1.cdl", "scl_sfbuf_1")
+    for name, output in (("MF1", "Y"), ("MF2", "Y_N")):
+        drain, _, source, bulk = devices[name][1]
+        assert (drain, source, bulk) == ("VDD", output, "VSS"), name
+
+
+def test_new_cells_from_the_writer_match_the_committed_cell(fresh):
+    for cell in CELLS:
+        assert (fresh / f"{cell}.cdl").read_text() == (ROOT / "cdl" / f"{cell}.cdl").read_text(), cell
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("scl_sfbuf_1_follower_bulk_on_source.cdl", "scl_sfbuf_1", "MF1: nets"),
+    ("scl_sfbuf_1_sink_short.cdl", "scl_sfbuf_1", "MS2B: L"),
+    ("scl_tie_gate_on_vdd.cdl", "scl_tie", "M1A: nets"),
+])
+def test_new_cells_with_wrong_devices_fail(tmp_path, fresh, case, cell, message):
+    _, devices = read_cell(CASES / case, cell)
+    with pytest.raises(AssertionError, match=re.escape(message)):
+        check_devices(cell, devices)
+
+
+def test_sink_chains_fold_with_the_ratio(tmp_path):
+    if not HDL21_PYTHON.exists():
+        pytest.skip("build/venv-hdl21 is absent; make creates it from requirements-hdl21.txt")
+    table = write_table(tmp_path, '[scl_sfbuf_1_wide]\ncell = "scl_sfbuf_1"\nsink_ratio = 3\nw_follow = 1.0\nl_follow = 4.0\n')
+    folder = write_variants(tmp_path, table)
+    _, devices = read_cell(folder / "scl_sfbuf_1_wide.cdl", "scl_sfbuf_1_wide")
+    print(f"scl_sfbuf_1_wide: {len(devices)} devices")
+    for number, output in ((1, "Y"), (2, "Y_N")):
+        check_chains(devices, output, "VSS", "VBN", 3, 3, 0.5, 5.335,
+                     lambda chain, segment: f"MS{number}_{chain}{'ABC'[segment - 1]}")
+    assert devices["MF1"][2]["w"] * 1e6 == pytest.approx(1.0) and devices["MF1"][2]["l"] * 1e6 == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ("sink_ratio = 5", "sink_ratio = 5 is outside its range, 1 to 4"),
+    ("sink_ratio = 0", "sink_ratio = 0 is not positive"),
+    ("sink_ratio = 1.5", "sink_ratio = 1.5 is not a whole number"),
+    ("w_follow = 1.005", "w_follow = 1.005 is outside its range, 0.3 to 1"),
+    ("w_follow = 0.295", "w_follow = 0.295 is outside its range, 0.3 to 1"),
+    ("l_follow = 4.005", "l_follow = 4.005 is outside its range, 0.13 to 4"),
+    ("l_follow = 0.125", "l_follow = 0.125 is outside its range, 0.13 to 4"),
+    ('l_follow = "0.5u"', "l_follow = '0.5u' is not a number"),
+    ("w_tail = 1.0", "scl_sfbuf_1 has no parameter 'w_tail'"),
+])
+def test_bad_follower_parameter_refused(tmp_path, entry, message):
+    table = write_table(tmp_path, f'[scl_sfbuf_1_bad]\ncell = "scl_sfbuf_1"\n{entry}\n')
+    with pytest.raises(ValueError, match=re.escape(message)):
+        writer().read_variants(table)
+
+
+def test_follower_range_ends_accepted():
+    for params in ({"sink_ratio": 1, "w_follow": 0.30, "l_follow": 0.13}, {"sink_ratio": 4, "w_follow": 1.00, "l_follow": 4.00}):
+        assert sizing.sizes("scl_sfbuf_1", params) == params
+
+
+def test_tie_takes_no_parameter():
+    assert sizing.sizes("scl_tie", {}) == {}
+    with pytest.raises(ValueError, match="scl_tie has no parameter 'sites'"):
+        sizing.sizes("scl_tie", {"sites": 2})

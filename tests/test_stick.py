@@ -476,7 +476,7 @@ def test_pcell_library_matches_batch_build(tmp_path, rules, layers):
                          timeout=120)
     print(run.stdout)
     assert run.returncode == 0, run.stderr
-    assert "names scl_buf_1 scl_tap" in run.stdout
+    assert "names scl_buf_1 scl_sfbuf_1 scl_tap scl_tie" in run.stdout
     assert "bad shapes 0" in run.stdout
     assert "range: l_pair" in run.stdout + run.stderr and "Gat.a" in run.stdout + run.stderr
     assert "wide shapes 0" not in run.stdout
@@ -553,4 +553,63 @@ def test_tie_contacts_closer_than_cnt_b_fail(rules, layers):
     pitch = round(rules.Cnt_a + rules.Cnt_b - 0.005, 3)
     diagram.tie("ptap", (1.0, -0.15, 2.0, 0.15), "VSS", contacts=2, pitch=pitch)
     with pytest.raises(stick.StickError, match=r"^Cnt\.b"):
+        stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+
+
+# Metal2 routes and vias
+
+def empty_cell(rules):
+    from scl.cells.rails import add_rails
+    diagram = stick.Stick("scl_probe", 20, ["VDD", "VSS", "VBN", "VBP"])
+    add_rails(diagram)
+    return diagram
+
+
+def test_route_and_vias_are_drawn(rules, layers):
+    diagram = empty_cell(rules)
+    diagram.route("N1", (1.0, 2.855, 4.0, 3.145))
+    diagram.via("N1", 1.2, 3.0)
+    diagram.via("N1", 3.8, 3.0)
+    layout = build.make_layout()
+    top = stick.Compiler(rules, layers).compile(diagram, layout)
+    vias = db.Region(top.begin_shapes_rec(layout.layer(*layers["Via1.drawing"])))
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(*layers["Metal2.drawing"]))).merged()
+    print(f"route: {vias.count()} vias, {metal2.count()} Metal2 piece")
+    assert vias.count() == 2 and metal2.count() == 1
+
+
+@pytest.mark.parametrize("pitch, refused", [(0.405, True), (0.41, False)])
+def test_vias_keep_v1_b(rules, layers, pitch, refused):
+    diagram = empty_cell(rules)
+    diagram.route("N1", (1.0, 2.855, 4.0, 3.145))
+    diagram.via("N1", 1.2, 3.0)
+    diagram.via("N1", round(1.2 + pitch, 3), 3.0)
+    diagram.wire("N1", (1.0, 2.84, 4.0, 3.16))
+    compile_diagram = lambda: stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+    print(f"vias: pitch {pitch} um, V1.b is {rules.V1_b} um")
+    if refused:
+        with pytest.raises(stick.StickError, match=r"^V1\.b"):
+            compile_diagram()
+    else:
+        compile_diagram()
+
+
+@pytest.mark.parametrize("length, refused", [(0.49, True), (0.50, False)])
+def test_lone_route_keeps_m2_d(rules, layers, length, refused):
+    diagram = empty_cell(rules)
+    diagram.route("N1", (1.0, 2.855, round(1.0 + length, 3), 3.145))
+    compile_diagram = lambda: stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+    print(f"route: {length} by 0.29 um against M2.d of {rules.Mn_d} um2")
+    if refused:
+        with pytest.raises(stick.StickError, match=r"^M2\.d"):
+            compile_diagram()
+    else:
+        compile_diagram()
+
+
+def test_routes_of_two_nets_touching_fail(rules, layers):
+    diagram = empty_cell(rules)
+    diagram.route("N1", (1.0, 2.855, 3.0, 3.145))
+    diagram.route("N2", (3.0, 2.855, 5.0, 3.145))
+    with pytest.raises(stick.StickError, match="short: Metal2 of N1 touches N2"):
         stick.Compiler(rules, layers).compile(diagram, build.make_layout())

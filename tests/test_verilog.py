@@ -105,3 +105,50 @@ def test_an_arc_with_another_sense_raises(tmp_path):
 def test_command_fails_with_a_message(tmp_path, capsys):
     assert verilog.main(["--lib", str(tmp_path / "absent.lib"), "--out", str(tmp_path)]) == 1
     assert "no Liberty" in capsys.readouterr().err
+
+
+# Tie outputs
+
+TIE_CELL = """  cell (scl_tie) {
+    area : 18.144;
+    cell_leakage_power : 12;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+    }
+  }
+"""
+
+
+def with_tie(text):
+    """The small library with a tie cell before its closing brace"""
+    end = text.rstrip().rindex("}")
+    return text[:end] + TIE_CELL + text[end:]
+
+
+def test_tie_outputs_are_constant_assigns(tmp_path):
+    text = models(tmp_path, with_tie(SMALL.read_text()))["scl_tie"]
+    print(text)
+    assert "module scl_tie (\n    HI, LO\n`ifdef USE_POWER_PINS\n    , VDD, VSS\n`endif\n);" in text
+    assert "    assign HI = 1'b1;" in text and "    assign LO = 1'b0;" in text
+    assert "specify" not in text
+
+
+def test_constants_translate_and_other_numbers_raise():
+    assert verilog.expression("1", []) == "1'b1"
+    assert verilog.expression(" 0 ", ["A"]) == "1'b0"
+    for function in ("2", "01", "1 & A"):
+        with pytest.raises(VerilogError, match="does not translate"):
+            verilog.expression(function, ["A"])

@@ -51,7 +51,20 @@ LOGIC = {
         "states": ({"A": 0, "A_N": 1}, {"A": 1, "A_N": 0}),
         "functions": {"Y": "A", "Y_N": "!A"},
     },
+    "scl_sfbuf_1": {
+        "states": ({"A": 0, "A_N": 1}, {"A": 1, "A_N": 0}),
+        "functions": {"Y": "A", "Y_N": "!A"},
+    },
 }
+
+# Constant outputs of each tie cell, which has no input
+CONSTANTS = {
+    "scl_tie": {"HI": 1, "LO": 0},
+}
+
+# Run a tie cell from its operating point for CONSTANT_TAUS time constants of its swing on its own
+# load and read its levels at the end, where they may move by SETTLED_SHARE of the swing at most.
+CONSTANT_TAUS = 4.0
 
 
 class CharacterisationError(Exception):
@@ -269,6 +282,7 @@ class Cell:
     levels: dict = field(default_factory=dict)
     logic: dict = None
     wiring_ff: dict = field(default_factory=dict)
+    constants: dict = None
 
     def own_load(self):
         """Capacitance in F that the cell hangs on its most loaded output"""
@@ -291,6 +305,8 @@ class Cell:
         return list(self.logic["states"][0]) if self.logic else []
 
     def outputs(self):
+        if self.constants:
+            return list(self.constants)
         return list(self.logic["functions"]) if self.logic else []
 
     def functions(self):
@@ -426,7 +442,7 @@ def cells(config, netlist_dir):
         if "ports" in entry and entry["ports"].split() != ports:
             raise CharacterisationError(f"{netlist} has ports {' '.join(ports)}, and the configuration says {entry['ports']}")
         cell = Cell(name, netlist, ports, setting("fixture", ""), dict(setting("bias", {})), setting("legal", ""),
-                    dict(setting("levels", {})), LOGIC.get(name), net_capacitance(netlist, name))
+                    dict(setting("levels", {})), LOGIC.get(name), net_capacitance(netlist, name), CONSTANTS.get(name))
         _validate(cell)
         found.append(cell)
     return found
@@ -434,6 +450,16 @@ def cells(config, netlist_dir):
 
 def _validate(cell):
     signals = [port for port in cell.ports if port not in cell.bias and not POWER.fullmatch(port) and not GROUND.fullmatch(port)]
+    if cell.constants:
+        if sorted(cell.constants) != sorted(signals):
+            raise CharacterisationError(f"{cell.name}: the netlist's signal ports are {' '.join(signals)}, "
+                                        f"and its constants are {' '.join(cell.constants)}")
+        if not cell.fixture.strip():
+            raise CharacterisationError(f"{cell.name} has no fixture in the configuration")
+        missing = [pin for pin in cell.constants if pin not in cell.levels]
+        if missing:
+            raise CharacterisationError(f"{cell.name} has no levels for {' '.join(missing)}")
+        return
     if not cell.logic:
         if signals:
             raise CharacterisationError(f"{cell.name} has signal ports {' '.join(signals)} and no logic known to {GENERATOR}")
@@ -683,6 +709,93 @@ def _simulate_reporting(run):
         return None, f"{run.folder}: {error}"
 
 
+# Tie cells
+
+@dataclass
+class ConstantRun:
+    cell: Cell
+    corner: Corner
+    folder: Path
+    pdk_root: str
+    options: str = ""
+
+    def stop(self):
+        """End of the run, CONSTANT_TAUS time constants of the widest level span on the cell's own load"""
+        if not self.corner.params.get("iref", 0) > 0:
+            raise CharacterisationError(f"corner {self.corner.name} has no positive params.iref to size the runs")
+        span = max(high - low for low, high in (self.cell.level_pair(pin, self.corner) for pin in self.cell.outputs()))
+        return CONSTANT_TAUS * span * self.cell.own_load() / self.corner.params["iref"]
+
+    def probes(self):
+        supplies = self.cell.supplies(self.corner)
+        return ([f"v({node(pin)})" for pin in self.cell.outputs()]
+                + [f"i(vsense_{node(port)})" for port in supplies] + [f"i(vbench_{node(port)})" for port in supplies]
+                + [f"v({node(port)})" for port in self.cell.bias])
+
+    def deck(self):
+        """An ngspice deck that holds the cell under its fixture from its operating point"""
+        cell, corner, stop = self.cell, self.corner, self.stop()
+        supplies = cell.supplies(corner)
+        lines = [f"* {cell.name} at {corner.name}, constant outputs, by {GENERATOR}",
+                 *model_lines(corner, self.pdk_root),
+                 f".option seed=1 {self.options}".rstrip(),
+                 f".temp {corner.temp:g}",
+                 f".param vdd={corner.vdd:.9g}",
+                 *(f".param {key}={value:.9g}" for key, value in corner.params.items()),
+                 f'.include "{cell.netlist.resolve()}"']
+        connected = [f"dut_{node(port)}" if port in supplies else node(port) for port in cell.ports]
+        lines.append(f"xdut {' '.join(connected)} {cell.name}")
+        for port, volts in supplies.items():
+            lines += [f"vbench_{node(port)} {node(port)} 0 {volts:.9g}", f"vsense_{node(port)} {node(port)} dut_{node(port)} 0"]
+        lines.append(cell.fixture.strip())
+        step = stop / 1000
+        lines += [".option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18",
+                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                  f"tran {step / 10:.6g} {stop:.12g} 0 {step:.6g}", f"wrdata levels.txt {' '.join(self.probes())}",
+                  "quit", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+
+def measure_constants(run, waves):
+    """Settled levels of a tie cell's outputs, its own standing power and the bench's, and the bias it saw"""
+    cell, corner = run.cell, run.corner
+    time = waves["time"]
+    stop = run.stop()
+    if abs(time[-1] - stop) > 1e-6 * stop:
+        raise MeasurementError(f"the run ends at {time[-1]:.6g} s instead of {stop:.6g} s")
+    since = float(time[-1]) - 0.25 * (float(time[-1]) - float(time[0]))
+    levels = {}
+    for pin, level in cell.constants.items():
+        volts = waves[f"v({node(pin)})"]
+        highest_zero, lowest_one = cell.level_pair(pin, corner)
+        last = float(volts[-1])
+        drift = float(np.abs(volts[time >= since] - last).max())
+        if drift > SETTLED_SHARE * (lowest_one - highest_zero):
+            raise MeasurementError(f"{cell.name} {pin} still moves by {drift:.3g} V at the end of the run")
+        if (level and last < lowest_one) or (not level and last > highest_zero):
+            raise MeasurementError(f"{cell.name} {pin} settles at {last:.4f} V where it must be {level} "
+                                   f"(levels {highest_zero:.4f} V and {lowest_one:.4f} V)")
+        levels[pin] = last
+    supplies = cell.supplies(corner)
+    own = sum(volts * mean_current(time, waves[f"i(vsense_{node(port)})"], since, float(time[-1]))
+              for port, volts in supplies.items())
+    bench = sum(-volts * mean_current(time, waves[f"i(vbench_{node(port)})"], since, float(time[-1]))
+                for port, volts in supplies.items())
+    return {"output_levels_v": {pin: round(volts, 6) for pin, volts in levels.items()},
+            "leakage_nw": round(own * 1e9, 6), "bench_power_nw": round(bench * 1e9, 6),
+            "bias_v": {port: round(float(waves[f"v({node(port)})"][-1]), 6) for port in cell.bias}}
+
+
+def simulate_constants(run):
+    run_ngspice(run.folder, run.deck(), ["levels.txt"], run.pdk_root)
+    return measure_constants(run, read_waves(run.folder / "levels.txt", run.probes()))
+
+
+def constant_record(cell, corner, result):
+    return {"outputs": {pin: str(level) for pin, level in cell.constants.items()},
+            "output_levels": {pin: list(cell.level_pair(pin, corner)) for pin in cell.outputs()}} | result
+
+
 # Records
 
 def tables(cell, corner, results, slews, loads):
@@ -791,6 +904,17 @@ def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS
         run.deck()
 
     # Run ngspice in a pool, and stop at the first failure
+    # Run each tie cell once at each corner
+    constants = {}
+    for corner, cell in itertools.product(every_corner, every_cell):
+        if cell.constants:
+            run = ConstantRun(cell, corner, out / corner.name / cell.name, pdk_root, options)
+            log(f"{GENERATOR}: {cell.name} at {corner.name}, constant outputs")
+            try:
+                constants[corner.name, cell.name] = simulate_constants(run)
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{run.folder}: {error}") from None
+
     log(f"{GENERATOR}: {len(runs)} ngspice runs on {jobs} processes")
     started, results = time.monotonic(), []
     if runs:
@@ -810,6 +934,8 @@ def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS
             mine = [result for run, result in zip(runs, results) if run.cell is cell and run.corner is corner]
             grid = grids[corner.name]
             entry |= logic_record(cell, corner, grid, loads) | tables(cell, corner, mine, list(grid), list(loads))
+        elif cell.constants:
+            entry |= constant_record(cell, corner, constants[corner.name, cell.name])
         path = out / corner.name / f"{cell.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.with_suffix(".tmp").write_text(json.dumps(entry, indent=1) + "\n")

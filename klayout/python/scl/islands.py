@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import characterize, tech
+from .cells import CELLS
 
 GENERATOR = "scl.islands"
 MODEL = "ddnwpsub"
@@ -254,8 +255,11 @@ class Island:
     bbox_um: tuple
 
 
-def measure(gds_path, cell_name, layers=None):
-    """[Island] of a cell's merged NWell, in the order of their bounding boxes"""
+def measure(gds_path, cell_name, layers=None, inner=()):
+    """[Island] of a cell's merged NWell, in the order of their bounding boxes
+
+    An island on an inner net reaches no label, and takes its net from inner, the (net, box) islands of
+    the cell's stick diagram, where exactly one has its box."""
     layers = layers or tech.load_layers()
     path = Path(gds_path)
     if not path.is_file():
@@ -320,7 +324,9 @@ def measure(gds_path, cell_name, layers=None):
         # Name the net by its Metal1 labels
         labels = sorted({text.string for text in texts.interacting(reached1).each()})
         if not labels:
-            raise IslandError(f"{name}: its tie reaches no Metal1.text label")
+            labels = sorted({net for net, inner_box in inner if tuple(inner_box) == box})
+        if not labels:
+            raise IslandError(f"{name}: its tie reaches no Metal1.text label, and no island of the stick has its box")
         if len(labels) > 1:
             raise IslandError(f"{name}: its tie reaches labels {' and '.join(labels)}, which short")
         islands.append(Island(labels[0], round(polygon.area() * dbu ** 2, 6), round(polygon.perimeter() * dbu, 6),
@@ -380,6 +386,14 @@ def biases(config):
 
 # Writer
 
+def stick_islands(cell_name):
+    """(net, box) of each island in the default stick diagram of a library cell, else none"""
+    if cell_name not in CELLS:
+        return ()
+    stick = CELLS[cell_name].build(tech.load_rules())
+    return tuple((net, tuple(round(value, 6) for value in box)) for net, box in stick.islands)
+
+
 def island_netlist(cell_name, gds_path, extracted_path, junction, corner_biases, layers=None):
     """(netlist text, sidecar record) of one cell"""
     extracted_path = Path(extracted_path)
@@ -389,7 +403,7 @@ def island_netlist(cell_name, gds_path, extracted_path, junction, corner_biases,
         raise IslandError("no corner bias to value the islands at")
     lines = extracted_path.read_text(errors="replace").splitlines()
     ports, nodes, names = netlist_nodes(lines, cell_name, extracted_path)
-    islands = measure(gds_path, cell_name, layers)
+    islands = measure(gds_path, cell_name, layers, stick_islands(cell_name))
 
     # Value every island at the lowest bias, which gives the most capacitance
     bias = min(corner_biases.values())

@@ -217,7 +217,11 @@ def cell_lines(record, sizes, slews, loads):
     ports, bias = record["ports"], record["bias"]
     signals = [port for port in ports if port not in bias and not POWER.fullmatch(port) and not GROUND.fullmatch(port)]
     logic = "arcs" in record
-    if not logic:
+    constants = "arcs" not in record and "inputs" not in record and "outputs" in record
+    if constants:
+        leakage = number(record.get("leakage_nw"), f"{cell} leakage")
+        lines.append(f"    cell_leakage_power : {text(leakage)};")
+    elif not logic:
         if signals:
             raise LibertyError(f"{cell} has signal ports {' '.join(signals)} and no characterised logic")
         lines += ["    dont_touch : true;", "    dont_use : true;"]
@@ -244,11 +248,22 @@ def cell_lines(record, sizes, slews, loads):
             capacitance = number(record["capacitance_ff"].get(port), f"{cell} capacitance of {port}")
             lines += [f"    pin ({port}) {{", "      direction : input;", f"      capacitance : {text(capacitance)};",
                       "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+        elif port in record.get("outputs", {}) and constants:
+            lines += constant_lines(record, port)
         elif port in record.get("outputs", {}):
             lines += output_lines(record, port, slews, loads)
         else:
             raise LibertyError(f"{cell} port {port} is no supply, bias, input or output of its record")
     return lines + ["  }"]
+
+
+def constant_lines(record, pin):
+    """A tie output: its constant function and no arc"""
+    function = record["outputs"][pin]
+    if function not in ("0", "1"):
+        raise LibertyError(f"{record['cell']} {pin} has the function {function!r}, and a tie output must be \"0\" or \"1\"")
+    return [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+            "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
 
 
 def output_lines(record, pin, slews, loads):

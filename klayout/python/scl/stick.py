@@ -64,6 +64,8 @@ class Stick:
         self.bars = []
         self.pins = []
         self.rails = []
+        self.routes = []
+        self.vias = []
 
     @property
     def width(self):
@@ -92,6 +94,14 @@ class Stick:
 
     def pin(self, net, box):
         self.pins.append((net, box))
+
+    def route(self, net, box):
+        """A Metal2 wire"""
+        self.routes.append((net, box))
+
+    def via(self, net, x, y):
+        """A Via1 with its Metal1 and Metal2 pads"""
+        self.vias.append((net, x, y))
 
     def rail(self, net, y_centre, width):
         self.rails.append((net, y_centre, width))
@@ -326,6 +336,10 @@ class Compiler:
             self.add_jumper(add, stick, net, x, y_low, y_high)
         for net, x0, x1, y in stick.bars:
             self.add_bar(add, net, x0, x1, y)
+        for net, (x0, y0, x1, y1) in stick.routes:
+            add("Metal2.drawing", self.box(x0, y0, x1, y1, f"route of {net}"), net)
+        for net, x, y in stick.vias:
+            self.add_via(add, net, x, y)
         for net, (x0, y0, x1, y1) in stick.pins:
             add("Metal1.drawing", self.box(x0, y0, x1, y1, f"pin {net}"), net)
         for net, (x0, y0, x1, y1) in stick.pins:
@@ -382,6 +396,16 @@ class Compiler:
                 add("Metal1.drawing", self.box(x - pad_x, y - pad_y, x + pad_x, y + pad_y, f"via pad of {net}"),
                     net)
 
+    # Draw a Via1 with a Metal1 pad and a square Metal2 pad
+    def add_via(self, add, net, x, y):
+        r = self.rules
+        half = r.V1_a / 2
+        pad_x, pad_y = self.via_pad()
+        m2_half = half + r.Vn_c1
+        add("Via1.drawing", self.box(x - half, y - half, x + half, y + half, f"via of {net}"))
+        add("Metal1.drawing", self.box(x - pad_x, y - pad_y, x + pad_x, y + pad_y, f"via pad of {net}"), net)
+        add("Metal2.drawing", self.box(x - m2_half, y - m2_half, x + m2_half, y + m2_half, f"via pad of {net}"), net)
+
     # Half sizes of the Metal1 pad under a Via1 off a rail
     def via_pad(self):
         r = self.rules
@@ -437,6 +461,7 @@ class Compiler:
             ("M1.b", db.Region(cell.begin_shapes_rec(L["Metal1.drawing"])).space_check(to(r.M1_b))),
             ("M2.a", db.Region(cell.begin_shapes_rec(L["Metal2.drawing"])).width_check(to(r.Mn_a))),
             ("M2.b", db.Region(cell.begin_shapes_rec(L["Metal2.drawing"])).space_check(to(r.Mn_b))),
+            ("V1.b", db.Region(cell.begin_shapes_rec(L["Via1.drawing"])).space_check(to(r.V1_b))),
             ("pSD.b", db.Region(cell.begin_shapes_rec(L["pSD.drawing"])).space_check(to(r.pSD_b))),
         ]
         for rule, found in checks:
@@ -450,6 +475,9 @@ class Compiler:
         for poly in metal.each():
             if poly.area() * tech.DBU ** 2 < r.M1_d - 1e-9:
                 raise StickError(f"M1.d: a Metal1 piece near {poly.bbox()} has an area under {r.M1_d} um2")
+        for poly in db.Region(cell.begin_shapes_rec(L["Metal2.drawing"])).merged().each():
+            if poly.area() * tech.DBU ** 2 < r.Mn_d - 1e-9:
+                raise StickError(f"M2.d: a Metal2 piece near {poly.bbox()} has an area under {r.Mn_d} um2")
 
         # Measure M1.e as the kit's deck does, from the wide part alone and over a parallel run past M1_e_cr
         opened = metal.sized(-to(r.M1_e_w / 2)).sized(to(r.M1_e_w / 2))

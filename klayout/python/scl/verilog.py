@@ -131,7 +131,9 @@ def table_entry(group, template, what):
 
 
 def expression(function, pins):
-    """A Verilog expression for a Liberty function of ! & | ^ and parentheses"""
+    """A Verilog expression for a Liberty function of ! & | ^ and parentheses, or the constant 0 or 1"""
+    if function.strip() in ("0", "1"):
+        return f"1'b{function.strip()}"
     words = re.findall(r"\s*([A-Za-z_]\w*|[!&|^()]|\S)", function)
     for word in words:
         if re.fullmatch(r"[A-Za-z_]\w*", word) and word not in pins:

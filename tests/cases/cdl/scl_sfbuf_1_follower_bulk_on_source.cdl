@@ -1,0 +1,24 @@
+* scl_sfbuf_1 with MF1's bulk on its source, a test input of the schematic tests
+.SUBCKT scl_sfbuf_1 A A_N Y Y_N VDD VSS VBN VBP
+MT1 TAIL VBN TAIL1 VSS sg13_lv_nmos w=0.5u l=5.335u ng=1 m=1
+MT2 TAIL1 VBN TAIL2 VSS sg13_lv_nmos w=0.5u l=5.335u ng=1 m=1
+MT3 TAIL2 VBN VSS VSS sg13_lv_nmos w=0.5u l=5.335u ng=1 m=1
+M1A YC_N A YC_N1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+M1B YC_N1 A YC_N2 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+M1C YC_N2 A YC_N3 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+M1D YC_N3 A TAIL VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+M2A YC A_N YC1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+M2B YC1 A_N YC2 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+M2C YC2 A_N YC3 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+M2D YC3 A_N TAIL VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+ML1 YC VBP VDD YC sg13_lv_pmos w=0.7u l=1.4u ng=1 m=1
+ML2 YC_N VBP VDD YC_N sg13_lv_pmos w=0.7u l=1.4u ng=1 m=1
+MF1 VDD YC Y Y sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+MF2 VDD YC_N Y_N VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+MS1A Y VBN Y1 VSS sg13_lv_nmos w=0.5u l=5.335u ng=1 m=1
+MS1B Y1 VBN Y2 VSS sg13_lv_nmos w=0.5u l=5.335u ng=1 m=1
+MS1C Y2 VBN VSS VSS sg13_lv_nmos w=0.5u l=5.335u ng=1 m=1
+MS2A Y_N VBN Y_N1 VSS sg13_lv_nmos w=0.5u l=5.335u ng=1 m=1
+MS2B Y_N1 VBN Y_N2 VSS sg13_lv_nmos w=0.5u l=5.335u ng=1 m=1
+MS2C Y_N2 VBN VSS VSS sg13_lv_nmos w=0.5u l=5.335u ng=1 m=1
+.ENDS

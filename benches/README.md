@@ -1,6 +1,6 @@
 # Datasheet benches
 
-The benches measure scl_buf_1 for the rows of its datasheet. Each bench is a plain ngspice deck that signoff runs at each corner. The deck instantiates scl_buf_1 by name, feeds it from `{vdd}`, holds it under the ideal replica-bias fixture and prints its figures as `name = number`. Signoff supplies the device models, the temperature, the corner parameters (`vdd`, `vsw` and `iref`) and the cell itself, extracted or from the CDL. The decks therefore hold no `.lib`, `.temp` or default for a corner parameter, and a corner that lacks a parameter stops the run with an ngspice error.
+The benches measure scl_buf_1, scl_sfbuf_1 and scl_tie for the rows of their datasheets. Each bench is a plain ngspice deck that signoff runs at each corner. The deck instantiates scl_buf_1 by name, feeds it from `{vdd}`, holds it under the ideal replica-bias fixture and prints its figures as `name = number`. Signoff supplies the device models, the temperature, the corner parameters (`vdd`, `vsw` and `iref`) and the cell itself, extracted or from the CDL. The decks therefore hold no `.lib`, `.temp` or default for a corner parameter, and a corner that lacks a parameter stops the run with an ngspice error.
 
 The edges and rate decks drive A and A_N differentially between VDD - vsw and VDD with 10 ns edges, and load Y and Y_N with 10 fF each to VSS. The fixture lines are the text of the `fixture` key of scl_buf_1 in signoff/sg13g2_scl.cells.toml, and tests/test_benches.py fails if a deck's copy differs from it.
 
@@ -97,12 +97,55 @@ The bench exits with status 1 and an `Error:` line, and prints no figure, when a
 | --cell | scl_buf_1 | cell whose .subckt receives the junctions |
 | --config | signoff/sg13g2_scl.toml | configuration that holds the cell's fixture |
 | --islands | build/netlist/{cell}.islands.json | island record |
-| --stimulus | benches/scl_buf_1_edges.sp | deck whose stimulus is used |
+| --stimulus | benches/{cell}_edges.sp | deck whose stimulus is used |
 | --substrate | VSS | net of the junctions' substrate side |
 
 At 1 nA and ss the output needs longer than the 50 us that the 1 nA rows of scl_buf_1_edges give it to settle with the junctions in place, so the rows of this bench run at `hold = 1e-4`.
 
 tests/test_island_leakage.py runs the bench on a test netlist whose ddnwpsub is replaced by a fixed current per um² and per um of edge (tests/cases/leakage/known_junction.lib, a deliberate stand-in) and reads that current back for two unequal islands and for a notched one. With the kit's ddnwpsub it checks that an island at ss reads between the current of a lone junction at the low output level and at VDD, and that the islands read under 0.1 pA at tt.
+
+## scl_sfbuf_1_edges
+
+The deck is scl_buf_1_edges with scl_sfbuf_1 as the cell, and it reads the levels at the same times. Vcell feeds the whole cell, so idd_na holds the core, both followers and both sinks, about three times iref. It also reads the core output YC (v(xdut.YC)) before each edge, and prints the figures of the follower below besides those of scl_buf_1_edges.
+
+| figure | unit | meaning |
+|---|---|---|
+| core_swing_ut | U_T | static swing at the core output YC |
+| gain | | swing at Y divided by the swing at YC, the follower's gain over the swing |
+| shift_high_mv | mV | YC minus Y with Y high |
+| shift_low_mv | mV | YC minus Y with Y low |
+| high_drop_mv | mV | VDD minus the high level of Y, the value of the corner parameter sfshift |
+
+The corner parameters sfgain and sfshift of `levels` are the figures gain and high_drop_mv of this deck, taken on the schematic at each corner (at `iref = 1e-9` with `hold = 5e-5`, and at `iref = 1e-7`, for the range corners).
+
+## scl_sfbuf_1_rate
+
+The deck is scl_buf_1_rate with scl_sfbuf_1 as the cell, with the same search, bracket and figure fmax_mhz.
+
+## scl_sfbuf_1_chain
+
+Two chains of three scl_sfbuf_1 share the fixture's bias. The first stage of each is driven from ideal sources at VDD and VDD - vsw, one chain with A high and one with A low, and each later stage takes the outputs of the one before. The deck reads every stage at the operating point. Each swing is the output in the chain with A high minus the output in the chain with A low (for Y_N the other way round), so a stage of the wrong logic sense reads a negative swing.
+
+| figure | unit | meaning |
+|---|---|---|
+| stage1_swing_ut, stage2_swing_ut | U_T | swing at Y of the first and second stage |
+| swing_y_ut, swing_y_n_ut | U_T | swing at Y and at Y_N of the last stage |
+| swing_ut | U_T | the smaller of swing_y_ut and swing_y_n_ut |
+| high_v, low_v | V | Y of the last stage with A high and with A low |
+
+## scl_tie_levels
+
+The deck holds scl_tie under the fixture with `cload` on each output and reads it at the operating point. Vcell feeds the cell alone.
+
+| figure | unit | meaning |
+|---|---|---|
+| hi_drop_ut | U_T | VDD minus HI |
+| lo_swing_ut | U_T | VDD minus LO, which must be close to vsw |
+| lo_swing_mv | mV | the same in millivolts |
+| idd_na | nA | current through Vcell |
+| vbn_mv | mV | the tail bias that the fixture sets |
+
+The leakage bench takes its stimulus from benches/CELL_edges.sp by default, so `--cell scl_sfbuf_1` runs on the stimulus of scl_sfbuf_1_edges and puts the junctions on the inner nets YC and YC_N that its island record names.
 
 ## Running a deck without signoff
 
