@@ -5,8 +5,8 @@ This table holds every finding of the reviews of the plan and of the work on the
 case, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R12 are the
 findings of "Design review of the architecture" (the plan's first review and its review of the
 island-junction change). S1 to S5 are the five cases of the second review of the plan. W1 to W12 were found
-while the library moved to its own netlist with island junctions, and W13 when a review placed the PCells away
-from their defaults.
+while the library moved to its own netlist with island junctions, W13 when a review placed the PCells away
+from their defaults, and W14 to W18 while scl_sfbuf_1, scl_tie and scl_rbias were built.
 
 The first review gave R1 to R7 no severity, and the second review gave its cases none. Their severity here
 is the project's own rating: high where a signed-off figure or a planted fault would be wrong, medium where
@@ -36,7 +36,9 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - The replica-bias loop rings with one cell on VBP (8° to 11° of phase margin).
      - high
      - The loop is compensated inside scl_rbias. Characterisation and signoff use an ideal replica fixture.
-     - Not built yet (plan:scl_rbias). Until then every simulation uses the ideal fixture.
+     - Rows rbias_margin_vbn and rbias_margin_vbp (bench scl_rbias_loop, one unit load and 8, at 1, 10 and
+       100 nA, both corners) in the whole run. The VBP loop meets 60°. The VBN loop does not, and stands on
+       the pending list after three recorded attempts (W16).
    * - R3
      - A fixed 200 mV swing leaves the 4 to 6 U_T band.
      - high
@@ -45,8 +47,10 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
    * - R4
      - A source-follower output is no plain shift of one V_GS, because its gain is about 1/n.
      - medium
-     - The output levels of scl_sfbuf_1 come from its measured gain and shift at each corner.
-     - Not built yet (plan:scl_sfbuf_1).
+     - The output levels of scl_sfbuf_1 come from its measured gain and shift at each corner, given as the
+       corner parameters ``sfshift`` and ``sfgain`` of both configurations.
+     - The logic check of scl_sfbuf_1 in the whole run and in the range run (its ``levels`` use both
+       parameters), and the figures ``gain`` and ``high_drop_mv`` of bench scl_sfbuf_1_edges.
    * - R5
      - A CI budget measured on 8 cores does not bound a 2-core machine.
      - medium
@@ -56,7 +60,9 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - One scl_sfbuf_1 gives only one γ_I.
      - medium
      - The sink-to-tail ratio is a PCell parameter, and the study extracts each variant on its own.
-     - Not built yet (plan:scl_sfbuf_1, plan:study_gamma_i).
+     - The parameter ``sink_ratio`` (1 to 4): tests/test_follower_and_tie.py compiles every ratio, and the
+       variants run checks ratio 4 with the kit's DRC and LVS. The study itself is not built yet
+       (plan:study_gamma_i).
    * - R7
      - The first buffer's fixture needed scl_rbias, a cell of the second step.
      - low
@@ -73,7 +79,8 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - A diode-connected VBN mirror puts a gate's current 21 to 67% above IREF.
      - high
      - scl_rbias makes VBN with a replica tail under a fully-on input device, as the fixture does.
-     - Not built yet (plan:scl_rbias).
+     - Rows rbias_gate_current and rbias_gate_current_switched (within 5% at 1, 10 and 100 nA, both
+       corners) and rbias_swing in the whole run.
    * - R10
      - A long, narrow tail sets VBN at 1 nA and 125 °C, but the swing stays at 5.37 U_T.
      - high
@@ -101,7 +108,8 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - A chain of scl_sfbuf_1 loses swing, because each follower has a gain under one.
      - high
      - The swing, delay and logic rows of scl_sfbuf_1 must hold with inputs from a settled chain.
-     - Not built yet (plan:scl_sfbuf_1).
+     - Row sfbuf_chain_swing (at least 4 U_T at the last of three, both corners) in the whole run, and
+       sfbuf_chain_swing_range at 1 nA and 100 nA in the range run.
    * - S3
      - The range from 1 nA to 100 nA is never simulated.
      - high
@@ -118,7 +126,8 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - Many gates kick VBP together.
      - medium
      - The kick row of scl_rbias switches every gate of the largest slice at once.
-     - Not built yet (plan:scl_rbias).
+     - Rows rbias_kick_vbp, rbias_kick_vbn, rbias_kick_swing and rbias_kick_delay (bench scl_rbias_kick,
+       8 unit loads, no decoupling since scl_decap_4 is not built) in the whole run.
    * - W1
      - The signed-off netlist had no island junctions, so Liberty and the datasheet understated the
        delay at 10 fF by about a third.
@@ -210,3 +219,41 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - tests/test_ranges.py (41 grid points through the compiler's checks) and
        signoff/sg13g2_scl_variants.toml (the kit's DRC and LVS and a swing row on the extreme sizings),
        both in the CI run of commit a35084a.
+   * - W14
+     - A thin-oxide gate leaks about 144 pA per um² at 1 V (tt), more than IREF at 1 nA, so thin-oxide
+       capacitors on the replica's top and on VBP pulled the gate current 27% off at 1 nA and collapsed
+       the swing.
+     - high
+     - Both capacitors of scl_rbias are thick-oxide (sg13_hv_nmos). The stick compiler draws ThickGateOx
+       over strips marked thick and refuses Gat.a3, TGO.b, TGO.d, TGO.e and NW.d1. The amplifiers' inputs
+       are 0.3u/0.3u. scl_decap_4 must be thick-oxide as well.
+     - drc and lvs of scl_rbias in the whole run, rows rbias_gate_current at 1 nA, and
+       tests/test_rbias_layout.py.
+   * - W15
+     - With OTA1's tail fed from VBP (a PMOS on VBP into a diode), a positive path runs around the VBN
+       loop (VBN, replica P, VBP, the tail, MPA2) and cancels about 90% of the diode's conductance
+       wherever the VBP loop follows, so VBP needed about 4 pF.
+     - high
+     - OTA1's tail hangs from VBN instead, and a weak PMOS on VBP (MST) starts the cell.
+     - Schematic runs of the rejected topology (attempt 1 in the README's section on scl_rbias).
+   * - W16
+     - With OTA1's tail on VBN, the pair's split in weak inversion depends on the replica's top against
+       VREF only, so MPA2's current follows VBN exactly as the diode's does, VBN's conductance cancels and
+       the VBN loop has 2° to 31° of phase margin.
+     - high
+     - Not fixed. A degenerated tail (attempt 3) gave at best 34° and broke the 100 nA rows. A tail bias
+       that follows neither VBN nor VBP at the loop's crossover is the next attempt.
+     - Row rbias_margin_vbn, on the pending list with the three attempts.
+   * - W17
+     - OpenSTA's path delay of a chain of scl_buf_1 and scl_sfbuf_1 runs 11 to 15% over the simulated
+       chain at tt, because its longest path follows the slower of Y and Y_N at each stage, while the
+       differential chain switches where they cross.
+     - medium
+     - Not fixed. OpenSTA's shortest and longest paths bracket the simulation.
+     - Row chain_sta_error, on the pending list with its cause.
+   * - W18
+     - scl_rbias is 127 sites (60.96 um) wide, wider than the default slice pitch of 50.40 um.
+     - medium
+     - Not fixed in this landing. The reference slice must give it a pitch of its own, or a later
+       floorplan must fold it.
+     - The README's section on scl_rbias.

@@ -14,6 +14,7 @@ DEFAULTS = {
     },
     "scl_sfbuf_1": {"sink_ratio": 1, "w_follow": 0.5, "l_follow": 0.5},
     "scl_tap": {"sites": 2},
+    "scl_rbias": {},
     "scl_tie": {},
 }
 COUNTS = {"tail_segments", "pair_segments", "sites", "sink_ratio"}

@@ -10,8 +10,8 @@ from pathlib import Path
 
 from sizing import sizes
 
-CELLS = {"scl_buf_1": "buf_1", "scl_sfbuf_1": "sfbuf_1", "scl_tap": "tap", "scl_tie": "tie"}
-KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+CELLS = {"scl_buf_1": "buf_1", "scl_rbias": "rbias", "scl_sfbuf_1": "sfbuf_1", "scl_tap": "tap", "scl_tie": "tie"}
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
 MOS_PARAMS = ("w", "l", "ng", "m")
 NUMBER = re.compile(r"^[0-9]+(\.[0-9]+)?(e-?[0-9]+)?(f|p|n|u|m|k)?$")
 ROOT = Path(__file__).resolve().parent.parent

@@ -18,9 +18,9 @@ def write_run(tmp_path, rows, not_run=()):
 
 def full_rows():
     rows = []
-    for row, _, _, _ in datasheet.ROWS:
+    for row, _, _, _, at in datasheet.ROWS:
         for corner, value in (("tt", 1.5), ("ss", 2.5)):
-            rows.append(f"{row},{corner},{value},U,layout\n")
+            rows.append(f"{row},{corner}{at},{value},U,layout\n")
     return rows
 
 
@@ -38,6 +38,25 @@ def test_missing_corner_fails(tmp_path):
     run = write_run(tmp_path, full_rows()[:-1])
     values = datasheet.read_values(run / "spec" / "values.csv")
     with pytest.raises(datasheet.DatasheetError, match="no value at ss"):
+        datasheet.table(values, "1.6c", "OPEN", [], "test run")
+
+
+def test_row_at_100ff_takes_its_own_value(tmp_path):
+    print("datasheet: a row at 100 fF reads its own values, not the corner's plain one")
+    rows = full_rows() + ["sfbuf_delay_100ff,tt,9.5,ns,layout\n"]
+    run = write_run(tmp_path, rows)
+    values = datasheet.read_values(run / "spec" / "values.csv")
+    text = datasheet.table(values, "1.6c", "OPEN", [], "test run")
+    line = [line for line in text.splitlines() if "scl_sfbuf_1 | delay at 100 fF" in line][0]
+    assert "| 1.5 | 2.5 |" in line
+
+
+def test_row_at_100ff_without_its_value_fails(tmp_path):
+    rows = [row for row in full_rows() if not row.startswith("buf_delay_100ff,ss")]
+    rows.append("buf_delay_100ff,ss,2.5,ns,layout\n")
+    run = write_run(tmp_path, rows)
+    values = datasheet.read_values(run / "spec" / "values.csv")
+    with pytest.raises(datasheet.DatasheetError, match="buf_delay_100ff has no value at ss cload"):
         datasheet.table(values, "1.6c", "OPEN", [], "test run")
 
 

@@ -476,7 +476,7 @@ def test_pcell_library_matches_batch_build(tmp_path, rules, layers):
                          timeout=120)
     print(run.stdout)
     assert run.returncode == 0, run.stderr
-    assert "names scl_buf_1 scl_sfbuf_1 scl_tap scl_tie" in run.stdout
+    assert "names scl_buf_1 scl_rbias scl_sfbuf_1 scl_tap scl_tie" in run.stdout
     assert "bad shapes 0" in run.stdout
     assert "range: l_pair" in run.stdout + run.stderr and "Gat.a" in run.stdout + run.stderr
     assert "wide shapes 0" not in run.stdout

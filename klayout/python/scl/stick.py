@@ -23,10 +23,12 @@ class ButtedTie:
 class Strip:
     """A diffusion strip read left to right: contact nets (str), gates (Gate) and, at either end, a ButtedTie."""
 
-    def __init__(self, kind, x, y, width, items, well=None):
+    def __init__(self, kind, x, y, width, items, well=None, thick=False):
         if kind not in ("nmos", "pmos"):
             raise StickError(f"strip kind {kind!r} is neither nmos nor pmos")
         self.kind = kind
+        # thick: under ThickGateOx, so its devices are the kit's thick-oxide ones (sg13_hv_nmos)
+        self.thick = thick
         self.x = x
         self.y = y
         self.width = width
@@ -160,6 +162,9 @@ class Compiler:
             if isinstance(item, Gate):
                 if item.length < r.Gat_a:
                     raise StickError(f"Gat.a: gate {item.net} length {item.length} um is under {r.Gat_a} um")
+                if strip.thick and item.length < r.Gat_a3:
+                    raise StickError(f"Gat.a3: thick-oxide gate {item.net} length {item.length} um is under "
+                                     f"{r.Gat_a3} um")
                 x += r.Gat_b if previous == "gate" else r.Cnt_f
                 strip.gates.append((item, x, x + item.length))
                 x += item.length
@@ -285,6 +290,15 @@ class Compiler:
                     add("Metal1.drawing", self.box(cx - r.M1_c1, cy0, cx + r.Cnt_a + r.M1_c1, cy0 + r.Cnt_a,
                                                    f"contact of gate {gate.net}"), gate.net)
                 add("GatPoly.drawing", self.box(x0, low, x1, high, f"gate {gate.net}"), gate.net)
+
+        # Thick oxide over its strips, TGO.c past their gates
+        thick = db.Region()
+        for strip in stick.strips:
+            if strip.thick:
+                thick.insert(self.box(strip.x - r.TGO_c, strip.y - r.TGO_c, strip.right + r.TGO_c,
+                                      strip.y + strip.width + r.TGO_c, f"thick oxide at x={strip.x}"))
+        for box in thick.merged().each():
+            cell.shapes(L["ThickGateOx.drawing"]).insert(box)
 
         # Ties
         for tie in stick.ties:
@@ -486,8 +500,28 @@ class Compiler:
         if found.count():
             raise StickError(f"M1.e: Metal1 lies within {r.M1_e} um of a line wider than {r.M1_e_w} um over "
                              f"more than {r.M1_e_cr} um near {next(found.each()).bbox()}")
+        self.check_thick_oxide(cell, L, active, gate_regions)
         self.check_shorts(stick, nets)
         self.check_pin_access(stick)
+
+    # Keep thin devices and other thick-oxide regions clear of each thick-oxide region
+    def check_thick_oxide(self, cell, L, active, gate_regions):
+        r = self.rules
+        to = lambda value: self.dbu(value, "rule")
+        thick = db.Region(cell.begin_shapes_rec(L["ThickGateOx.drawing"])).merged()
+        if thick.is_empty():
+            return
+        if thick.width_check(to(r.TGO_f)).count() or thick.space_check(to(r.TGO_e)).count():
+            raise StickError(f"TGO.e: thick-oxide regions narrower or closer than {r.TGO_e} um")
+        outside = active.outside(thick)
+        if outside.separation_check(thick, to(r.TGO_b)).count() or (outside & thick).count():
+            raise StickError(f"TGO.b: a diffusion lies within {r.TGO_b} um of a thick-oxide region")
+        wells = db.Region(cell.begin_shapes_rec(L["NWell.drawing"])).merged()
+        if (active & thick).separation_check(wells, to(r.NW_d1)).count():
+            raise StickError(f"NW.d1: a thick-oxide diffusion lies within {r.NW_d1} um of an island")
+        thin_gates = (gate_regions["nmos"] + gate_regions["pmos"]).outside(thick)
+        if thin_gates.separation_check(thick, to(r.TGO_d)).count():
+            raise StickError(f"TGO.d: a thin gate lies within {r.TGO_d} um of a thick-oxide region")
 
     # Refuse touching Metal1 or GatPoly of two nets
     def check_shorts(self, stick, nets):

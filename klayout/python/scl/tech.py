@@ -84,7 +84,7 @@ def load_layers(path=None):
 DRAWN = [
     "Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing",
     "Metal1.drawing", "Metal1.pin", "Metal1.text", "Via1.drawing", "Metal2.drawing",
-    "prBoundary.boundary",
+    "ThickGateOx.drawing", "prBoundary.boundary",
 ]
 
 

@@ -11,6 +11,9 @@ LEF, Liberty and Verilog views.
 | cell | function | ports |
 |---|---|---|
 | scl_buf_1 | SCL buffer, Y = A, legal when A = !A_N | A, A_N (in), Y, Y_N (out), VDD, VSS, VBN, VBP |
+| scl_sfbuf_1 | SCL buffer with source-follower outputs, Y = A, legal when A = !A_N | A, A_N (in), Y, Y_N (out), VDD, VSS, VBN, VBP |
+| scl_tie | constant SCL levels, HI = 1 and LO = 0 | HI, LO (out), VDD, VSS, VBN, VBP |
+| scl_rbias | replica bias of a slice, drives the rails VBN and VBP | IREF, VREF (analog), VBN, VBP (driven rails), VDD, VSS |
 | scl_tap | substrate tie to VSS | VDD, VSS, VBN, VBP |
 
 The suffix _1 is the unit tail current, which equals the slice reference current IREF (10 nA). The logic levels are
@@ -26,6 +29,72 @@ rails do.
 
 Every Liberty file describes the cells after extraction, with the island junctions, under the ideal replica
 fixture. The Verilog models in verilog/ carry the delays of the 10 nA typical Liberty.
+
+### scl_sfbuf_1
+
+scl_sfbuf_1 is the core of scl_buf_1 at its default sizes, whose outputs are the inner nets YC and YC_N, with an
+NMOS source follower (sg13_lv_nmos, drain on VDD) from each of them to Y and Y_N, and an NMOS sink from each
+output to VSS. Each sink is `sink_ratio` parallel chains of the tail's own three 0.5u/5.335u segments on VBN, so
+it carries sink_ratio × IREF, and the cell draws (1 + 2·sink_ratio) × IREF. The follower's bulk is on VSS, so its
+gain is about 1/n and its level shift moves with corner and current. The outputs sit lower than scl_buf_1's, by
+the shift, with a swing of the core's swing times the gain. The stated levels therefore come from two corner
+parameters, `sfshift` (VDD minus the high level of Y) and `sfgain` (the follower's gain from YC to Y), measured by
+the figures `high_drop_mv` and `gain` of the bench scl_sfbuf_1_edges on the schematic:
+
+| corner | IREF | sfshift | sfgain | swing at Y |
+|---|---|---|---|---|
+| tt (1.20 V, 25 °C) | 10 nA | 0.277 V | 0.870 | 5.15 U_T |
+| ss (1.08 V, 125 °C) | 10 nA | 0.227 V | 0.849 | 5.03 U_T |
+| tt | 1 nA | 0.216 V | 0.866 | 5.12 U_T |
+| ss | 1 nA | 0.151 V | 0.842 | 4.95 U_T |
+| tt | 100 nA | 0.342 V | 0.872 | 5.15 U_T |
+| ss | 100 nA | 0.310 V | 0.854 | 5.04 U_T |
+
+The output levels are `vdd - sfshift - 0.9*sfgain*vsw` and `vdd - sfshift - 0.1*sfgain*vsw`. Inputs take the
+library's levels, VDD − V_SW to VDD, as scl_buf_1's do, so the Liberty tables of both cells describe inputs driven
+at those levels. An input driven by another scl_sfbuf_1 sits lower, and the bench scl_sfbuf_1_chain holds the swing
+of such a chain at 4 U_T or more (see Verification).
+
+| parameter | default | range | meaning |
+|---|---|---|---|
+| sink_ratio | 1 | the whole numbers 1 to 4 | parallel chains in each sink, I_B / I_SS |
+| w_follow, l_follow | 0.5, 0.5 um | 0.30 to 1.00 um, 0.13 to 4.00 um | width and length of each follower |
+
+The default, a sink equal to the tail (γ_I = I_SS,C / (2·I_B) = 0.5), is the signed-off cell. The other ratios are
+there for the study of γ_I, and the kit's DRC and LVS check ratio 4 and the smallest follower (signoff's variants
+configuration). The core stands in the middle, and each output has a block beside it: its sinks stacked in the NMOS
+band as the tail is, and its follower over them. The cell is 47, 73, 103 and 129 sites wide at ratios 1 to 4. From
+ratio 3 on, a pSD tie stands between the sink chains of each block, so that no two ties are more than 38 um apart
+(LU.b).
+
+### scl_rbias
+
+scl_rbias makes VBN and VBP for a slice from the reference current IREF, pushed into its pin IREF, and the
+voltage VREF = VDD − V_SW. It holds two loops, as the ideal fixture does.
+
+| loop | replica | amplifier | holds |
+|---|---|---|---|
+| VBN | IREF flows into a copy of the gate's stack, four fully-on 0.5u/0.5u input segments over the three tail segments on VBN. The stack's top, the pin IREF itself, is the loop's dominant pole, with the thick-oxide capacitor MCX | OTA1 (MNA, MNB, 0.3u/0.3u) compares IREF's node with VREF, and its mirror MPA2 feeds the diode MND on VBN, so VBN is a low-impedance node. OTA1's tail MNT runs from VBN | the stack's top at VREF, so the replica tail carries IREF at the gate's own tail voltage |
+| VBP | a replica half-gate: a tail on VBN, a fully-on input stack and one load 0.7u/1.4u in an island tied to its drain R, as in the gate | OTA2 (MN3, MN4, 0.3u/0.3u, mirror MPP3 and MPP4 of the load's size), whose output is VBP itself, with the thick-oxide capacitor MCP as its dominant pole. OTA2's tail is three 0.3u/10u segments on VBN | R at VREF, so a gate's low output sits at VDD − V_SW |
+
+At power-up MCP holds VBP low, so the weak PMOS MST (0.3u/8u, gate on VBP) lifts VBN and the amplifiers, whose tails
+hang from VBN, come alive. In operation MST injects about 4% of IREF into VBN, which the VBN loop absorbs.
+
+Both capacitors are thick-oxide NMOS (sg13_hv_nmos, 19.4 um² and 20.4 um², about 0.08 pF each). A thin-oxide gate
+capacitor leaks about 144 pA per um² at 1 V, more than IREF at 1 nA, and the inputs of both amplifiers are
+0.3u/0.3u for the same reason. The replica is one unit at IREF, not four at 4 × IREF as the fixture has, because
+multiplying IREF would need a mirror whose error goes straight into every gate's current.
+
+The cell is 127 sites (60.96 um) wide, with a pSD tie in its middle (LU.b). Its VBN loop has too little phase margin
+(see Verification), so it is signed off with that row open.
+
+### scl_tie
+
+scl_tie holds a tail and both branches of scl_buf_1's core. The input device of the branch LO has its gate on HI,
+and the input device of the branch HI has its gate on the tail node, its own source, so it stays off. The whole
+tail current flows through LO's load, so LO sits at VDD − V_SW as a gate's low output does, and HI sits at VDD
+through its idle load. No gate is tied straight to a rail. The cell draws IREF, and its Liberty gives HI the
+function "1" and LO the function "0", with no arcs. One tie can feed many inputs, because each input is a gate.
 
 ## Set-up
 
@@ -89,6 +158,7 @@ the PCells and the batch build.
 | NWell islands | one island for each load, 2.97 by 1.32 um in scl_buf_1, its drain butted against the ntap that ties the island to it | bulk tied to drain. Islands keep at least 0.9 um (half of NW.b1) from every cell edge, so any two cells abut in any flip, and 2.34 um from each other. The butted tie keeps its own contact, because the kit's LU.a counts an ntap only where it has one |
 | supply crossings | Metal2 jumpers for VSS and for each load's VDD, under OBS in the LEF | Metal1 cannot cross the bias rails. Each jumper keeps 0.105 um from the row edge |
 | pins | Metal1, each signal pin holding a Via1 on a Metal2 track (x = 0.24 + k·0.48 um) | the compiler refuses a pin with no such place |
+| thick oxide | the capacitors of scl_rbias only, as sg13_hv_nmos under ThickGateOx, TGO.c past their diffusion | a thin-oxide gate leaks more than IREF at 1 nA. The compiler refuses Gat.a3, TGO.b, TGO.d, TGO.e and NW.d1 |
 | substrate ties | none in the logic cells at their defaults. scl_tap carries a pSD tie centred on the VSS rail, symmetric about the row edge, with one contact on each inner site boundary | flipped rows merge the ties of aligned tap columns, and taps of any width put their contacts on the same grid |
 | tap spacing | tap columns aligned across all rows, 81 sites (38.88 um) apart, the first column within 20 um of each row end | LU.b (20 um from any N+Activ to a pSD tie) is measured in the plane. 38.88 um is the largest site multiple under 40 um minus the tap width (0.96 um). The NMOS band lies at most 3.67 um above the tap's rail, so the farthest N+Activ is about 19.8 um from a tie |
 
@@ -109,6 +179,8 @@ The lowest width, 0.30 um, is the narrowest diffusion that holds a contact (Cnt.
 lowest length is Gat.a. The input pair stops at 2 um, two rows of 1 um in the band. A wider pair adds input
 capacitance and nothing to the switching, which in weak inversion needs a few n·U_T at any width, and its matching
 grows with l_pair and pair_segments instead. A tap of two sites keeps the pSD of two abutted taps pSD.b apart.
+scl_sfbuf_1's parameters are given in its own section, and scl_tie and scl_rbias take none, so their PCells are
+the signed-off cells.
 
 A value outside its range is refused with a message that names the parameter and the range, for example
 `range: l_pair = 0.125 is outside its range, 0.13 to 8.00 um (Gat.a sets the lower bound)`. A value inside its
@@ -268,6 +340,40 @@ Besides the datasheet rows, the specification holds scl_buf_1 to these rows afte
 The stated output levels of `levels` are written with the corner parameter `vsw` (for example `vdd - 0.9*vsw`), so
 the logic check follows the swing's proportionality to absolute temperature at each corner.
 
+The other cells are held to these rows:
+
+| cell | rows | what they hold |
+|---|---|---|
+| scl_sfbuf_1 | sfbuf_swing, sfbuf_supply_current, sfbuf_delay, sfbuf_delay_100ff, sfbuf_max_rate | the datasheet rows: swing at Y 4 to 6 U_T, current 27 to 33 nA, and recording bounds on delay and rate |
+| scl_sfbuf_1 | sfbuf_chain_swing | the swing at the last of three scl_sfbuf_1 in a chain whose first is driven at the library's levels (bench scl_sfbuf_1_chain), at least 4 U_T and negative for a wrong sense. The range configuration holds the same at 1 nA and 100 nA |
+| scl_sfbuf_1 | sfbuf_leak_*_1na | swing and current at 1 nA with ddnwpsub on both of the core's islands, whose nets YC and YC_N are inner nets (bench island_leakage_sfbuf) |
+| scl_tie | tie_lo_swing, tie_hi_drop, tie_supply_current | VDD − LO 5.5 to 6.5 U_T, VDD − HI at most 0.6 U_T, current 9 to 11 nA |
+| scl_buf_1, scl_sfbuf_1 | buf_delay_100ff, sfbuf_delay_100ff | delay at 100 fF on each output, a recording bound of 3 us |
+| scl_rbias | rbias_gate_current, rbias_gate_current_switched, rbias_swing | one scl_buf_1 biased by scl_rbias from power-up at IREF = 1, 10 and 100 nA: its current within 5% of IREF before and after it switches, and its swing 5.5 to 6.5 U_T (bench scl_rbias) |
+| scl_rbias | rbias_settle_* | VBN and VBP within 1% of V_SW of their final values within a quarter of the bench's hold, 500 us × 10 nA / IREF |
+| scl_rbias | rbias_margin_vbn, rbias_margin_vbp | the phase margin of each loop at least 60° with one unit load (the rail load of one scl_buf_1) and with 8, the largest slice specified (bench scl_rbias_loop). The script cuts each loop on the extracted netlist by topology: every PMOS diffusion on VBN (MPA2 and MST) or every diffusion on VBP moves to a node of its own, with a Tian probe between it and the rail |
+| scl_rbias | rbias_kick_* | 8 unit loads switching at once with no decoupling: the kick on VBN and VBP at most 2 mV, and a victim scl_buf_1's swing and delay within 5% of the same gate under the ideal fixture (bench scl_rbias_kick) |
+| scl_rbias | chain_sta_error | a chain of scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1 under one scl_rbias, its path delay against OpenSTA's on the Liberty, within 5% (bench scl_chain_sta and its post script benches/chain_sta.py) |
+
+The VBN loop of scl_rbias misses its margin, and the row stands on the pending list. Three topologies were tried,
+each in scratch runs of `signoff sim` on the schematic during this landing:
+
+| attempt | topology | VBN margin | why it misses |
+|---|---|---|---|
+| 1 | OTA1's tail fed from VBP through a PMOS and a diode, thin-oxide capacitors | 64° at tt and 10 nA with one load, 48° with 8, 42° at ss and 100 nA | a positive path (VBN, replica P, VBP, OTA1's tail, MPA2) cancels about 90% of the diode's conductance, so VBP needed about 4 pF, whose thin-oxide leakage broke every row at 1 nA |
+| 2 | OTA1's tail on VBN, the start-up device MST, thick-oxide capacitors (the drawn cell) | 2° to 9° at tt, 3° to 31° at ss | in weak inversion the pair's split depends only on the replica's top against VREF, so MPA2 follows VBN exactly as the diode does, and VBN's conductance cancels |
+| 3 | as 2, with OTA1's tail degenerated by a diode-connected device in its source | at best 34° (tt, 1 nA), below zero at 100 nA | the tail and the diode follow VBN with unequal exponents, so the replica's top moves by 22 times over the range, and at 100 nA the gate current misses by 58 to 80% |
+
+The drawn cell is attempt 2. It meets every static row, and its VBP loop has 70° to 87°.
+
+A chain of scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1 under one scl_rbias is set beside OpenSTA. The post
+script writes the same chain as a Verilog netlist, runs OpenSTA on the corner's Liberty with the deck's input
+slew and load, and prints the greater of the rise and fall differences. OpenSTA's longest path follows the slower
+of Y and Y_N at each stage, while a differential stage switches where they cross, so OpenSTA runs long at tt. A
+run of the same bench with the ideal fixture in place of scl_rbias, and one with the input slew on the Liberty's
+grid, gave 11.6% and 11.7%, against 14.5% with the real bias, and OpenSTA's shortest and longest paths bracket
+the simulated chain (scratch runs of this landing). The row stands on the pending list with this cause.
+
 signoff/sg13g2_scl_range.toml signs off the bias range. It is of kind models, with the corners tt_1na, ss_1na,
 tt_100na and ss_100na of signoff/sg13g2_scl_range.limits.toml (tt and ss at IREF = 1 nA and 100 nA), and runs
 logic, liberty, arcs, spec (the tap's rows, and buf_max_rate_1na and buf_max_rate_100na) and rebuilt on the same
@@ -295,6 +401,7 @@ for more than 20 minutes, while ngspice's sparse solver finished the same deck i
 | planted fault | patch | must fail |
 |---|---|---|
 | load NWell tied to VDD | tests/faults/load_nwell_to_vdd.patch takes the butted tie off the Y_N load, gives that island an ntap of its own and wires it to VDD through a Metal2 jumper | lvs |
+| follower source cut | tests/faults/follower_source_cut.patch stops the riser from the source of scl_sfbuf_1's Y follower short of the output track, so the follower's source reaches no other device | lvs |
 
 The project's own pytest suite covers the stick compiler and its ranges, the schematic netlists, the island measurement and its
 junction model, the LEF, Liberty and Verilog writers, the characteriser's measurements, the benches (the leakage

@@ -154,3 +154,89 @@ The tests run each deck in ngspice on the CDL with a wrapper that stands in for 
 tests/test_handcalc.py runs scl_buf_1_edges at 100 fF and 1 pF on both corners and compares the rise and the fall delay with the single-pole estimate ln 2 x V_SW x C_L / I_SS, which must hold within a factor of 1.4.
 
 tests/test_benches.py places a DC source in series with A in a copy of scl_buf_1_offset and checks that offset_mv reads the source back with its sign, and that a source beyond vsw gives the error line.
+
+## scl_rbias
+
+Three benches hold the replica bias scl_rbias. Each feeds IREF from an ideal source to VDD and VREF from a behavioural source at VDD - vsw, so the cell sees the corner's swing.
+
+### scl_rbias.sp
+
+VDD and IREF ramp from zero together over `ramp`, and VREF follows VDD. One scl_buf_1, the victim, takes VBN and VBP from the cell, with `cload` on each output and A high. The victim's state is read just before `hold`, when it switches once, and again at the end of the run. Every time is scaled as 1/IREF from its value at 10 nA. The settling time is the last moment before `hold` at which VBN or VBP lies outside `share` of its settled value. The time step is tstop/50000, 50 ns at 10 nA, which puts about fifty points in each period of ringing near the VBN loop's crossover. A coarser step can step over a ringing rail and report it as settled. A rail that still rings at `hold` gives a settling time equal to `hold`.
+
+| figure | unit | meaning |
+|---|---|---|
+| gate_current_err_pct | % | the victim's supply current against IREF |
+| swing_ut | U_T | the victim's static swing, Y high minus Y_N low |
+| vbn_mv, vbp_mv | mV | the rails at the end of `hold` |
+| settle_us | us | the greater settling time of VBN and VBP from the start of the ramp |
+| switched_gate_current_err_pct, switched_swing_ut, switched_vbn_mv, switched_vbp_mv | | the same after the victim has switched |
+
+| parameter | default | use |
+|---|---|---|
+| cload | 10f | load on each output of the victim |
+| share | 0.01 | band about the settled rail that ends the settling time |
+| ramp | 10u x 10 nA/IREF | rise time of VDD and IREF |
+| hold | 2m x 10 nA/IREF | time before the victim switches |
+| after | 0.5m x 10 nA/IREF | time after the switch |
+
+### scl_rbias_loop.py
+
+The loop bench is a `command` bench. It reads the netlist of scl_rbias from $SIGNOFF_NETLIST and breaks one loop at a time. For the VBN loop, the drain and source terminals on VBN of every PMOS move to a new port LOOP_DRIVE. These are MPA2 and the start-up device MST. MST must move with MPA2, because its current follows VBP, which follows VBN through the P replica, and a cut at MPA2 alone would leave that path closed inside the measured loop. For the VBP loop, every drain and source terminal on VBP moves. Gates, bulks and parasitic capacitors stay on the rail. A voltage source in series from LOOP_DRIVE to the rail and a current source into the rail inject in two AC runs, and the loop gain is combined by Middlebrook's double injection, T = (Tv·Ti - 1)/(Tv + Ti + 2). The rails carry `load` copies of scl_buf_1 in one static state, taken from `--unit`. The operating point must hold IREF and R within vsw/2 of VREF, so that a bias found in its off state gives an error and not a margin.
+
+| figure | unit | meaning |
+|---|---|---|
+| pm_vbn_deg, pm_vbp_deg | degrees | phase margin at the first fall of the loop gain through 1 |
+| fc_vbn_khz, fc_vbp_khz | kHz | the crossover frequency |
+| dc_gain_vbn_db, dc_gain_vbp_db | dB | the loop gain at 1 mHz |
+| load_units | | the count of unit loads |
+
+| option | default | use |
+|---|---|---|
+| --load | 1 | unit loads, unless the corner parameter `load` is set (`at = {load = [1, 8]}`) |
+| --unit | build/netlist/scl_buf_1.spice | netlist that holds the unit load's .subckt scl_buf_1 |
+
+The bench exits with status 1 and an `Error:` line when a netlist or the header is missing, when the cell's ports differ from IREF VREF VBN VBP VDD VSS, when no terminal can be moved, when ngspice fails, when the bias is not alive, when a loop feeds back positively, and when no crossover lies between 1 mHz and 1 GHz. tests/test_rbias_loop.py tests the netlist editing, the reading of the injections and the margin on loops of known gain.
+
+### scl_rbias_kick.sp
+
+The slice switches all at once, lumped as one scl_buf_1 whose devices have m = `units` and whose outputs carry `units` x `cload`. Because every gate of the slice sees the same inputs and the same load, the lumped gate carries exactly the currents of `units` copies. A victim scl_buf_1 switches on the same edge, and the same victim under the ideal fixture, on rails of its own, serves as the reference. The planned decoupling is given as `cdec_n` and `cdec_p`.
+
+| figure | unit | meaning |
+|---|---|---|
+| kick_vbn_mv, kick_vbp_mv | mV | greater excursion of each rail after the edge |
+| victim_swing_err_pct | % | the victim's swing against the reference victim's |
+| victim_delay_err_pct | % | the victim's delay against the reference victim's |
+
+## scl_chain_sta
+
+The deck chains four stages, scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1, each stage's Y and Y_N driving the next stage's A and A_N, with `cload` on each output of the last stage. All four are biased by one scl_rbias on shared VBN and VBP, with IREF from an ideal current source and VREF from an ideal source at VDD - vsw. The first stage is driven differentially between VDD - vsw and VDD with straight ramps of `edge`. The supply, VREF and the input sources rise from zero over `ramp`, and IREF follows from 2 x `ramp` to 3 x `ramp`, so the bias must start by itself. A rises at `settle` and falls at `settle` + `hold`.
+
+The deck refuses a run in which VBN and VBP together move by more than `drift_limit` (peak to peak) over the second half of `settle`, or in which Y drifts by more than `drift_limit`, with an `Error:` line. It writes chain_rise_ns, chain_fall_ns, edge_ns and cload_ff to chain_delays.txt in the run's folder.
+
+| figure | unit | meaning |
+|---|---|---|
+| chain_rise_ns | ns | from A rising through VDD - vsw/2 to Y of the last stage rising through the middle of its measured levels |
+| chain_fall_ns | ns | the same for the falling input |
+| swing_mv | mV | static swing at Y of the last stage |
+| vbn_mv, vbp_mv | mV | the bias that scl_rbias sets, just before the first edge |
+| bias_drift_mv | mV | peak-to-peak movement of VBN plus that of VBP over the second half of `settle` |
+| drift_mv | mV | drift of the levels of Y |
+
+| parameter | default | use |
+|---|---|---|
+| cload | 10f | load on each output of the last stage |
+| edge | 10n | rise and fall time of the inputs |
+| ramp | 1u | rise time of the supply at power-up |
+| settle | 40u | time from power-up to the first edge |
+| hold | 10u | time in each input state |
+| drift_limit | 1m | largest movement of the bias and of the levels, in volts |
+
+The post script chain_sta.py builds the same chain as a Verilog netlist and times it in OpenSTA on the corner's Liberty (tt and ss only, and only at IREF = 10 nA, which the Liberty holds). The input transition is the part of the ramp between the Liberty's slew thresholds (6 ns for a 10 ns ramp at 20% and 80%), the load of each output of the last stage is cload_ff, and the inner nets carry the Liberty's pin capacitances. It reports the worst (max) path from A or A_N to Y for each edge of Y. It exits with status 1 and an `Error:` line when sta fails or prints a warning, or when a delay cannot be read.
+
+| figure | unit | meaning |
+|---|---|---|
+| sta_rise_ns | ns | OpenSTA's delay from the input to Y rising |
+| sta_fall_ns | ns | OpenSTA's delay from the input to Y falling |
+| sta_error_pct | % | the larger of abs(chain - sta) / chain over both edges |
+
+Note that OpenSTA follows one output of each stage, the slower one on a max path, while the next stage switches where its two inputs cross. When Y rises faster than Y_N falls, the max path therefore runs late and the min path early. tests/test_chain_sta.py checks the script's parsing and arithmetic on recorded reports in tests/cases/chain_sta/.
