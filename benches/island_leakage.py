@@ -11,6 +11,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+# Import the shared parts from beside this script, which signoff runs by its path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import command_bench  # noqa: E402
+
 MODEL = "ddnwpsub"
 RESULT = "island_leakage"
 TOLERANCE = 1e-3
@@ -23,6 +27,18 @@ NODE_COUNTS = {"c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "f": 2, "
 
 class LeakageError(Exception):
     pass
+
+
+def joined_lines(text):
+    return command_bench.joined_lines(text)
+
+
+def subckt_span(lines, cell):
+    return command_bench.subckt_span(lines, cell, LeakageError)
+
+
+def environment(name):
+    return command_bench.environment(name, LeakageError)
 
 
 # Inputs
@@ -120,26 +136,6 @@ def read_islands(path, cell):
 
 # The netlist
 
-def joined_lines(text):
-    """Lines with continuations joined, comments kept"""
-    lines = []
-    for raw in text.splitlines():
-        if raw.lstrip().startswith("+") and lines:
-            lines[-1] += " " + raw.lstrip()[1:]
-        else:
-            lines.append(raw)
-    return lines
-
-
-def subckt_span(lines, cell):
-    start = next((i for i, line in enumerate(lines) if re.match(rf"(?i)\s*\.subckt\s+{re.escape(cell)}(\s|$)", line)),
-                 None)
-    if start is None:
-        raise LeakageError(f"the netlist has no .subckt {cell}")
-    end = next((i for i in range(start + 1, len(lines)) if re.match(r"(?i)\s*\.ends\b", lines[i])), None)
-    if end is None:
-        raise LeakageError(f"the netlist's .subckt {cell} has no .ends")
-    return start, end
 
 
 def subckt_nets(lines, start, end):
@@ -311,12 +307,6 @@ def figures(raw, islands):
 
 
 # Run
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise LeakageError(f"{name} is not set; signoff sets it for a command bench")
-    return value
 
 
 def run(args):

@@ -10,6 +10,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+# Import the shared parts from beside this script, which signoff runs by its path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import command_bench  # noqa: E402
+
 CELL = "scl_rbias"
 UNIT = "scl_buf_1"
 PORTS = ("IREF", "VREF", "VBN", "VBP", "VDD", "VSS")
@@ -31,27 +35,20 @@ class LoopError(Exception):
     pass
 
 
-# The netlist
-
 def joined_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.lstrip().startswith("+") and lines:
-            lines[-1] += " " + raw.lstrip()[1:]
-        else:
-            lines.append(raw)
-    return lines
+    return command_bench.joined_lines(text)
 
 
 def subckt_span(lines, cell):
-    start = next((i for i, line in enumerate(lines) if re.match(rf"(?i)\s*\.subckt\s+{re.escape(cell)}(\s|$)", line)),
-                 None)
-    if start is None:
-        raise LoopError(f"the netlist has no .subckt {cell}")
-    end = next((i for i in range(start + 1, len(lines)) if re.match(r"(?i)\s*\.ends\b", lines[i])), None)
-    if end is None:
-        raise LoopError(f"the netlist's .subckt {cell} has no .ends")
-    return start, end
+    return command_bench.subckt_span(lines, cell, LoopError)
+
+
+def environment(name):
+    return command_bench.environment(name, LoopError)
+
+
+# The netlist
+
 
 
 def mos_words(line):
@@ -228,12 +225,6 @@ def live(log, corner_vsw):
 
 
 # Run
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise LoopError(f"{name} is not set; signoff sets it for a command bench")
-    return value
 
 
 def load_count(text):

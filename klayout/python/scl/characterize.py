@@ -496,6 +496,26 @@ def model_lines(corner, pdk_root):
     return lines + [f".include {folder / 'sg13g2_bondpad.lib'}"]
 
 
+def dut_lines(cell, corner, pdk_root, options, title):
+    """A deck's title, models and corner, and the cell under its fixture"""
+    supplies = cell.supplies(corner)
+    lines = [title,
+             *model_lines(corner, pdk_root),
+             f".option seed=1 {options}".rstrip(),
+             f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:.9g}",
+             *(f".param {key}={value:.9g}" for key, value in corner.params.items()),
+             f'.include "{cell.netlist.resolve()}"']
+
+    # Feed each supply through its own sense source, so that the fixture's currents stay out
+    connected = [f"dut_{node(port)}" if port in supplies else node(port) for port in cell.ports]
+    lines.append(f"xdut {' '.join(connected)} {cell.name}")
+    for port, volts in supplies.items():
+        lines += [f"vbench_{node(port)} {node(port)} 0 {volts:.9g}", f"vsense_{node(port)} {node(port)} dut_{node(port)} 0"]
+    lines.append(cell.fixture.strip())
+    return lines
+
+
 def node(port):
     return re.sub(r"\W", "_", port.lower())
 
@@ -546,21 +566,8 @@ class Run:
         cell, corner = self.cell, self.corner
         lead, stop = self.window()
         low, high = cell.logic["states"]
-        supplies = cell.supplies(corner)
-        lines = [f"* {cell.name} at {corner.name}, slew {self.slew * 1e9:g} ns, load {self.load * 1e15:g} fF, by {GENERATOR}",
-                 *model_lines(corner, self.pdk_root),
-                 f".option seed=1 {self.options}".rstrip(),
-                 f".temp {corner.temp:g}",
-                 f".param vdd={corner.vdd:.9g}",
-                 *(f".param {key}={value:.9g}" for key, value in corner.params.items()),
-                 f'.include "{cell.netlist.resolve()}"']
-
-        # Feed each supply through its own sense source, so that the fixture's currents stay out
-        connected = [f"dut_{node(port)}" if port in supplies else node(port) for port in cell.ports]
-        lines.append(f"xdut {' '.join(connected)} {cell.name}")
-        for port, volts in supplies.items():
-            lines += [f"vbench_{node(port)} {node(port)} 0 {volts:.9g}", f"vsense_{node(port)} {node(port)} dut_{node(port)} 0"]
-        lines.append(cell.fixture.strip())
+        title = f"* {cell.name} at {corner.name}, slew {self.slew * 1e9:g} ns, load {self.load * 1e15:g} fF, by {GENERATOR}"
+        lines = dut_lines(cell, corner, self.pdk_root, self.options, title)
 
         # Drive the inputs and load the outputs
         lines += [f"v{node(pin)} {node(pin)} 0 pwl({points})" for pin, points in self.sources(low, high).items()]
@@ -735,19 +742,8 @@ class ConstantRun:
     def deck(self):
         """An ngspice deck that holds the cell under its fixture from its operating point"""
         cell, corner, stop = self.cell, self.corner, self.stop()
-        supplies = cell.supplies(corner)
-        lines = [f"* {cell.name} at {corner.name}, constant outputs, by {GENERATOR}",
-                 *model_lines(corner, self.pdk_root),
-                 f".option seed=1 {self.options}".rstrip(),
-                 f".temp {corner.temp:g}",
-                 f".param vdd={corner.vdd:.9g}",
-                 *(f".param {key}={value:.9g}" for key, value in corner.params.items()),
-                 f'.include "{cell.netlist.resolve()}"']
-        connected = [f"dut_{node(port)}" if port in supplies else node(port) for port in cell.ports]
-        lines.append(f"xdut {' '.join(connected)} {cell.name}")
-        for port, volts in supplies.items():
-            lines += [f"vbench_{node(port)} {node(port)} 0 {volts:.9g}", f"vsense_{node(port)} {node(port)} dut_{node(port)} 0"]
-        lines.append(cell.fixture.strip())
+        lines = dut_lines(cell, corner, self.pdk_root, self.options,
+                          f"* {cell.name} at {corner.name}, constant outputs, by {GENERATOR}")
         step = stop / 1000
         lines += [".option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18",
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
