@@ -241,9 +241,10 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
        VREF only, so MPA2's current follows VBN exactly as the diode's does, VBN's conductance cancels and
        the VBN loop has 2° to 31° of phase margin.
      - high
-     - Not fixed. A degenerated tail (attempt 3) gave at best 34° and broke the 100 nA rows. A tail bias
-       that follows neither VBN nor VBP at the loop's crossover is the next attempt.
-     - Row rbias_margin_vbn, on the pending list with the three attempts.
+     - Not fixed. A degenerated tail (attempt 3) gave at best 34° and broke the 100 nA rows, a filtered
+       tail bias (attempt 4) failed on the tail's gate leakage, and a bias from VBP with a starved OTA2
+       (attempt 5) reached 56° to 82° with one load but moved the swing and the kick rows out of bounds.
+     - Row rbias_margin_vbn, on the pending list with the five attempts (README, scl_rbias).
    * - W17
      - OpenSTA's path delay of a chain of scl_buf_1 and scl_sfbuf_1 runs 11 to 15% over the simulated
        chain at tt, because its longest path follows the slower of Y and Y_N at each stage, while the
@@ -252,7 +253,7 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - Not fixed. OpenSTA's shortest and longest paths bracket the simulation.
      - Row chain_sta_error, on the pending list with its cause.
    * - W18
-     - scl_rbias is 127 sites (60.96 um) wide, wider than the default slice pitch of 50.40 um.
+     - scl_rbias is 143 sites (68.64 um) wide, wider than the default slice pitch of 50.40 um.
      - medium
      - Not fixed in this landing. The reference slice must give it a pitch of its own, or a later
        floorplan must fold it.
