@@ -5,7 +5,7 @@ import klayout.db as db
 
 from .. import stick as sk
 from .. import tech
-from .rails import BIAS_OFFSET, BIAS_WIDTH, ISLAND_MARGIN, add_rails, check_ranges, nearest_track, snap
+from .rails import BIAS_OFFSET, BIAS_WIDTH, ISLAND_MARGIN, add_rails, nearest_track, sized, snap
 
 PORTS = ["A", "A_N", "Y", "Y_N", "VDD", "VSS", "VBN", "VBP"]
 DEFAULTS = {
@@ -37,12 +37,7 @@ def fingers(width, limit, grid=0.005):
 
 def build(rules, name="scl_buf_1", layers=None, **params):
     """The compact floorplan where the compiler accepts it, else the spread one"""
-    sizes = dict(DEFAULTS)
-    unknown = sorted(set(params) - set(DEFAULTS))
-    if unknown:
-        raise sk.StickError(f"parameter: scl_buf_1 has no parameter {', '.join(unknown)}")
-    sizes.update(params)
-    check_ranges(RANGES, sizes, rules.grid)
+    sizes = sized("scl_buf_1", DEFAULTS, RANGES, params, rules.grid)
     counts = [fingers(sizes[key], limit)[0] for key, limit in
               (("w_tail", NMOS_FINGER), ("w_pair", NMOS_FINGER), ("w_load", PMOS_FINGER))]
     if counts == [1, 1, 1]:

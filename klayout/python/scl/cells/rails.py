@@ -16,6 +16,16 @@ def add_rails(stick):
     stick.rail("VBP", height - BIAS_OFFSET, BIAS_WIDTH)
 
 
+def sized(cell, defaults, ranges, params, grid):
+    """The cell's sizes, its defaults filled in, an unknown parameter or a size out of range refused"""
+    unknown = sorted(set(params) - set(defaults))
+    if unknown:
+        raise StickError(f"parameter: {cell} has no parameter {', '.join(unknown)}")
+    sizes = {**defaults, **params}
+    check_ranges(ranges, sizes, grid)
+    return sizes
+
+
 def check_ranges(ranges, sizes, grid):
     """Refuse a size outside its stated range or off the grid"""
     for key, (low, high, rule) in ranges.items():

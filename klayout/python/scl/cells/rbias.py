@@ -4,7 +4,7 @@ import math
 from .. import stick as sk
 from .. import tech
 from . import buf_1
-from .rails import BIAS_OFFSET, BIAS_WIDTH, add_rails, snap
+from .rails import BIAS_OFFSET, BIAS_WIDTH, add_rails, sized, snap
 
 PORTS = ["IREF", "VREF", "VBN", "VBP", "VDD", "VSS"]
 DEFAULTS = {}
@@ -29,8 +29,7 @@ SIZES = {
 
 
 def build(rules, name="scl_rbias", layers=None, **params):
-    if params:
-        raise sk.StickError(f"parameter: scl_rbias has no parameter {', '.join(sorted(params))}")
+    sized("scl_rbias", DEFAULTS, RANGES, params, rules.grid)
     return Floorplan(rules, name).draw()
 
 

@@ -5,7 +5,7 @@ from .. import stick as sk
 from .. import tech
 from . import buf_1
 from .core import default_core, moved, place
-from .rails import BIAS_OFFSET, add_rails, check_ranges, snap
+from .rails import BIAS_OFFSET, add_rails, sized, snap
 
 PORTS = ["A", "A_N", "Y", "Y_N", "VDD", "VSS", "VBN", "VBP"]
 DEFAULTS = {"sink_ratio": 1, "w_follow": 0.5, "l_follow": 0.5}
@@ -20,13 +20,7 @@ SINK_SEGMENTS = 3
 
 
 def build(rules, name="scl_sfbuf_1", layers=None, **params):
-    sizes = dict(DEFAULTS)
-    unknown = sorted(set(params) - set(DEFAULTS))
-    if unknown:
-        raise sk.StickError(f"parameter: scl_sfbuf_1 has no parameter {', '.join(unknown)}")
-    sizes.update(params)
-    check_ranges(RANGES, sizes, rules.grid)
-    return draw(rules, name=name, **sizes)
+    return draw(rules, name=name, **sized("scl_sfbuf_1", DEFAULTS, RANGES, params, rules.grid))
 
 
 def sink_stack(compiler, r, out, chain, x):

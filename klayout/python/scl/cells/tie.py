@@ -1,7 +1,7 @@
 # scl_tie constant logic levels
 from .. import stick as sk
 from .core import default_core, moved, place
-from .rails import add_rails, snap
+from .rails import add_rails, sized, snap
 
 PORTS = ["HI", "LO", "VDD", "VSS", "VBN", "VBP"]
 DEFAULTS = {}
@@ -9,8 +9,7 @@ RANGES = {}
 
 
 def build(rules, name="scl_tie", layers=None, **params):
-    if params:
-        raise sk.StickError(f"parameter: scl_tie has no parameter {', '.join(sorted(params))}")
+    sized("scl_tie", DEFAULTS, RANGES, params, rules.grid)
     r = rules
     core = default_core(r, name)
 
