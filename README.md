@@ -345,7 +345,7 @@ signoff/sg13g2_scl.toml is of kind cells for the kit ihp-sg13g2, with the corner
 signoff/sg13g2_scl.cells.toml, which both configurations include. It runs drc, abutment, lvs, pex, lef, original,
 routed, logic, liberty, arcs, spec, rebuilt, goals and faults, on the library's own netlist (`extracted`, see
 "Island junctions"). Logic, arcs, the characterisation and the datasheet benches all see the cell under the same
-ideal replica-bias fixture, the `fixture` text of scl_buf_1: two slow ideal servos, fed from a supply of their own,
+ideal replica-bias fixture, the library's `fixture` text: two slow ideal servos, fed from a supply of their own,
 set VBN so that a replica tail carries IREF at the gate's own tail voltage, and VBP so that a replica half-gate
 sits at VDD − V_SW. The replica holds four of the cell's devices in parallel (m=4 on every series segment).
 

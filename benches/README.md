@@ -2,7 +2,7 @@
 
 The benches measure scl_buf_1, scl_sfbuf_1, scl_tie and scl_rbias for their spec rows. Each bench is a plain ngspice deck, or a script that signoff runs as a `command`, at each corner. A deck instantiates its cells by name, feeds them from `{vdd}`, holds the logic cells under the ideal replica-bias fixture or the real scl_rbias, and prints its figures as `name = number`. Signoff supplies the device models, the temperature, the corner parameters (`vdd`, `vsw` and `iref`) and the cell itself, extracted or from the CDL. The decks therefore hold no `.lib`, `.temp` or default for a corner parameter, and a corner that lacks a parameter stops the run with an ngspice error.
 
-The edges and rate decks drive A and A_N differentially between VDD - vsw and VDD with 10 ns edges, and load Y and Y_N with 10 fF each to VSS. The fixture lines are the text of the `fixture` key of scl_buf_1 in signoff/sg13g2_scl.cells.toml, and tests/test_benches.py fails if a deck's copy differs from it.
+The edges and rate decks drive A and A_N differentially between VDD - vsw and VDD with 10 ns edges, and load Y and Y_N with 10 fF each to VSS. The fixture lines are the text of the library's `fixture` key in signoff/sg13g2_scl.cells.toml, and tests/test_benches.py fails if a deck's copy differs from it.
 
 You run a bench at one corner with
 
