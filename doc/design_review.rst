@@ -85,7 +85,9 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - A long, narrow tail sets VBN at 1 nA and 125 °C, but the swing stays at 5.37 U_T.
      - high
      - The loss is found and cured, see W3. The 1 nA rows stay at their bounds.
-     - Rows buf_swing_1na, buf_vbn_1na and leak_swing_1na at both corners.
+     - Rows buf_swing_1na, buf_vbn_1na and leak_swing_1na at both corners. For the follower output that
+       the finding estimated at 3.65 to 4.44 U_T, row sfbuf_leak_swing_1na (ddnwpsub on both of the core's
+       islands, 1 nA, both corners, at least 4 U_T) and sfbuf_chain_swing_range at 1 nA.
    * - R11
      - The hand check of the junction misses the fixed corner term, a factor of 1.96.
      - medium
