@@ -38,6 +38,32 @@ def sink_stack(compiler, r, out, chain, x):
     return strips
 
 
+def place_block(cell, block, origin, mirror):
+    """Add a block drawn from x = 0 outwards, moved to origin, or mirrored about it; its gate contact's y and x"""
+    strips, wires, jumpers, ties, pins, (gate_pad, gate_x1) = block
+
+    def span(x0, x1):
+        return (snap(origin - x1), snap(origin - x0)) if mirror else (snap(origin + x0), snap(origin + x1))
+
+    for strip in strips:
+        items = [sk.Gate(i.net, i.length, contact=i.contact) if isinstance(i, sk.Gate) else i for i in strip.items]
+        x0, _ = span(strip.x, strip.right)
+        cell.strips.append(sk.Strip(strip.kind, x0, strip.y, strip.width, items[::-1] if mirror else items))
+    for net, (x0, y0, x1, y1) in wires:
+        x0, x1 = span(x0, x1)
+        cell.wire(net, (x0, y0, x1, y1))
+    for net, x, y0, y1 in jumpers:
+        cell.jumper(net, span(x, x)[0], y0, y1)
+    for tie in ties:
+        x0, y0, x1, y1 = tie.box
+        x0, x1 = span(x0, x1)
+        cell.tie("ptap", (x0, y0, x1, y1), tie.net, contacts=tie.contacts)
+    for net, (x0, y0, x1, y1) in pins:
+        x0, x1 = span(x0, x1)
+        cell.pin(net, (x0, y0, x1, y1))
+    return gate_pad, gate_x1
+
+
 def draw(rules, sink_ratio=1, w_follow=0.5, l_follow=0.5, name="scl_sfbuf_1"):
     r = rules
     compiler = sk.Compiler(rules=r, layers={})
@@ -170,38 +196,14 @@ def draw(rules, sink_ratio=1, w_follow=0.5, l_follow=0.5, name="scl_sfbuf_1"):
     core_x = block_width
 
     # Place the right block, Y's follower gate on YC from the core's right edge
-    strips, wires, jumpers, tie_list, pins, (gate_pad, gate_x1) = draw_block("Y", "YC")
     right_x = snap(core_x + core_width)
-    for strip in strips:
-        cell.strips.append(sk.Strip(strip.kind, snap(strip.x + right_x), strip.y, strip.width, strip.items))
-    for net, (x0, y0, x1, y1) in wires:
-        cell.wire(net, (snap(x0 + right_x), y0, snap(x1 + right_x), y1))
-    for net, x, y0, y1 in jumpers:
-        cell.jumper(net, snap(x + right_x), y0, y1)
-    for tie in tie_list:
-        x0, y0, x1, y1 = tie.box
-        cell.tie("ptap", (snap(x0 + right_x), y0, snap(x1 + right_x), y1), tie.net, contacts=tie.contacts)
-    for net, (x0, y0, x1, y1) in pins:
-        cell.pin(net, (snap(x0 + right_x), y0, snap(x1 + right_x), y1))
+    gate_pad, gate_x1 = place_block(cell, draw_block("Y", "YC"), right_x, mirror=False)
     yc = [b for n, b in core.wires if n == "Y"][0]
     cell.wire("YC", (snap(core_x + yc[0]), yc[1], snap(core_x + yc[2]), max(yc[3], snap(gate_pad + r.Cnt_a))))
     cell.wire("YC", (snap(core_x + yc[0]), gate_pad, snap(right_x + gate_x1), snap(gate_pad + r.Cnt_a)))
 
     # Mirror the block to the left for Y_N, its follower gate on YC_N
-    strips, wires, jumpers, tie_list, pins, (gate_pad, gate_x1) = draw_block("Y_N", "YC_N")
-    for strip in strips:
-        cell.strips.append(sk.Strip(strip.kind, snap(block_width - strip.right), strip.y, strip.width,
-                                    [sk.Gate(i.net, i.length, contact=i.contact) if isinstance(i, sk.Gate) else i
-                                     for i in reversed(strip.items)]))
-    for net, (x0, y0, x1, y1) in wires:
-        cell.wire(net, (snap(block_width - x1), y0, snap(block_width - x0), y1))
-    for net, x, y0, y1 in jumpers:
-        cell.jumper(net, snap(block_width - x), y0, y1)
-    for tie in tie_list:
-        x0, y0, x1, y1 = tie.box
-        cell.tie("ptap", (snap(block_width - x1), y0, snap(block_width - x0), y1), tie.net, contacts=tie.contacts)
-    for net, (x0, y0, x1, y1) in pins:
-        cell.pin(net, (snap(block_width - x1), y0, snap(block_width - x0), y1))
+    gate_pad, gate_x1 = place_block(cell, draw_block("Y_N", "YC_N"), block_width, mirror=True)
 
     # Bring YC_N from the core's run over the tail's left column, then up to the follower's gate
     run = [b for n, b in core.pins if n == "Y_N"][0]
