@@ -1,5 +1,5 @@
 scl_buf_1 and scl_sfbuf_1 chain of four under the replica bias scl_rbias, path delay at 10 fF
-.param cload=10f edge=10n ramp=1u settle=40u hold=10u drift_limit=1m
+.param cload=10f edge=10n ramp=1u settle=120u hold=10u drift_limit=1m
 .csparam edge={edge}
 .csparam cload={cload}
 .csparam settle={settle}
@@ -7,16 +7,17 @@ scl_buf_1 and scl_sfbuf_1 chain of four under the replica bias scl_rbias, path d
 .csparam drift_limit={drift_limit}
 .csparam input_mid={vdd-vsw/2}
 
-* Power up from zero, then start IREF
+* Power up from zero, then start IREF and IAMP from one generator
 * Every source starts at zero, so that the replica bias must start by itself as on the chip, and settle
 * covers its start-up.
 Vdd VDD 0 PWL(0 0 {ramp} {vdd})
 Vss VSS 0 0
 Iref VDD IREF PWL(0 0 {2*ramp} 0 {3*ramp} {iref})
+Iamp VDD IAMP PWL(0 0 {2*ramp} 0 {3*ramp} {iref})
 Vref VREF VSS PWL(0 0 {ramp} {vdd-vsw})
 
 * Bias the row from one replica bias
-Xbias IREF VREF VBN VBP VDD VSS scl_rbias
+Xbias IREF IAMP VREF VBN VBP VDD VSS scl_rbias
 
 * Chain the four stages
 X1 A A_N s1 s1_n VDD VSS VBN VBP scl_buf_1

@@ -1,17 +1,18 @@
 scl_rbias power-up, a victim gate's current and swing, and settling
-.param cload=10f share=0.01 scale={1e-8/iref} ramp={10u*scale} hold={2m*scale} after={0.5m*scale}
+.param cload=10f share=0.01 iamp_ratio=1 scale={1e-8/iref} ramp={10u*scale} hold={2m*scale} after={0.5m*scale}
 .csparam ramp={ramp}
 .csparam hold={hold}
 .csparam after={after}
 .csparam share={share}
 .csparam i_ref={iref}
 
-* Ramp VDD and IREF together from zero, VREF follows VDD - vsw
+* Ramp VDD, IREF and IAMP together from zero, VREF follows VDD - vsw
 Vdd VDD 0 PWL(0 0 {ramp} {vdd})
 Vss VSS 0 0
 Bref VREF VSS V = max(v(VDD) - {vsw}, 0)
 Iref VDD IREF PWL(0 0 {ramp} {iref})
-Xbias IREF VREF VBN VBP VDD VSS scl_rbias
+Iamp VDD IAMP PWL(0 0 {ramp} {iamp_ratio*iref})
+Xbias IREF IAMP VREF VBN VBP VDD VSS scl_rbias
 
 * Feed the victim through its own source
 Vcell VDD VDD_cell 0
@@ -29,9 +30,9 @@ Bthermal thermal VSS V = 8.617333262e-5*(temper + 273.15)
 .control
 set num_threads=1
 let tstop = hold + after
-* Step at tstop/50000, about fifty points in each period of ringing near the VBN loop's crossover.
-* The crossover scales with IREF as tstop does, so the step stays tied to the loop at every IREF.
-let tmax = tstop/50000
+* Step at tstop/20000, at least twenty points in each period near either loop's crossover. The crossover
+* scales with IREF as tstop does, so the step stays tied to the loops at every IREF.
+let tmax = tstop/20000
 tran $&tmax $&tstop 0 $&tmax
 
 * Read the settled state before the switch

@@ -1,5 +1,5 @@
 scl_rbias kick of the largest slice switching at once, against a victim under the ideal fixture
-.param cload=10f units=8 cdec_n=0 cdec_p=0 edge=10n scale={1e-8/iref} hold={2m*scale} after={0.2m*scale}
+.param cload=10f units=32 iamp_ratio=1 cdec_n=0 cdec_p=0 edge=10n scale={1e-8/iref} hold={2m*scale} after={0.2m*scale}
 .csparam hold={hold}
 .csparam after={after}
 .csparam input_mid={vdd-vsw/2}
@@ -8,7 +8,8 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Bref VREF VSS V = v(VDD) - {vsw}
 Iref VDD IREF {iref}
-Xbias IREF VREF VBN VBP VDD VSS scl_rbias
+Iamp VDD IAMP {iamp_ratio*iref}
+Xbias IREF IAMP VREF VBN VBP VDD VSS scl_rbias
 Cdec_n VBN VSS {cdec_n}
 Cdec_p VBP VSS {cdec_p}
 

@@ -16,15 +16,14 @@ import command_bench  # noqa: E402
 
 CELL = "scl_rbias"
 UNIT = "scl_buf_1"
-PORTS = ("IREF", "VREF", "VBN", "VBP", "VDD", "VSS")
+PORTS = ("IREF", "IAMP", "VREF", "VBN", "VBP", "VDD", "VSS")
 BREAK = "LOOP_DRIVE"
 POINTS_PER_DECADE = 40
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|failed!|undefined parameter|timestep too small|"
                         r"simulation\(s\) aborted|no such vector|singular matrix|no convergence", re.I)
 
 # Each loop is broken at one rail: the diffusion terminals chosen by the rule move to the drive node.
-# VBN moves every PMOS, so MST goes with MPA2. MST follows VBP, which follows VBN through the P replica,
-# and a cut at MPA2 alone would leave that path closed inside the measured loop.
+# VBN moves every PMOS, which is the output of the first amplifier, and VBP every device.
 LOOPS = {
     "vbn": ("VBN", lambda model: "pmos" in model),
     "vbp": ("VBP", lambda model: True),
@@ -111,11 +110,12 @@ def subckt_span_unit(lines):
 
 # The deck
 
-def deck(loop, header, netlist, unit, load):
+def deck(loop, header, netlist, unit, load, iamp_ratio=1.0):
     lines = [f"{CELL} {loop} loop, Middlebrook double injection with {load} unit loads",
              f".include {header}", f".include {netlist}", f".include {unit}", "",
              "Vdd VDD 0 {vdd}", "Vss VSS 0 0", "Vref VREF 0 {vdd - vsw}", "Iref VDD IREF {iref}",
-             f"Xbias IREF VREF VBN VBP VDD VSS {BREAK} {CELL}", "",
+             f"Iamp VDD IAMP {{{iamp_ratio:.6g}*iref}}",
+             f"Xbias IREF IAMP VREF VBN VBP VDD VSS {BREAK} {CELL}", "",
              "* Inject a voltage in series and a current into the rail",
              f"Vprobe {BREAK} {LOOPS[loop][0]} dc 0 ac 1", f"Iprobe 0 {LOOPS[loop][0]} dc 0 ac 0", "",
              "* Hold every unit load in one static state",
@@ -227,6 +227,16 @@ def live(log, corner_vsw):
 # Run
 
 
+def iamp_share(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LoopError(f"the ratio IAMP / IREF {text!r} is no number") from None
+    if not 0.5 <= value <= 2:
+        raise LoopError(f"the ratio IAMP / IREF {text!r} lies outside its specified range, 0.5 to 2")
+    return value
+
+
 def load_count(text):
     try:
         value = float(text)
@@ -243,6 +253,7 @@ def run(args):
     netlist = Path(environment("SIGNOFF_NETLIST"))
     vsw = float(environment("SIGNOFF_VSW"))
     load = load_count(os.environ.get("SIGNOFF_LOAD") or args.load)
+    iamp_ratio = iamp_share(os.environ.get("SIGNOFF_IAMP_RATIO") or args.iamp_ratio)
     for path, what in ((header, "header"), (netlist, "netlist"), (Path(args.unit), "unit load netlist")):
         if not path.is_file():
             raise LoopError(f"no {what} at {path}")
@@ -259,10 +270,11 @@ def run(args):
     for loop, (rail, moves) in LOOPS.items():
         # Break the loop and write its deck
         text, moved = broken_netlist(netlist.read_text(), rail, moves)
-        print(f"scl_rbias_loop: {loop} loop, {moved} terminals moved off {rail}, {load} unit loads", file=sys.stderr)
+        print(f"scl_rbias_loop: {loop} loop, {moved} terminals moved off {rail}, {load} unit loads, "
+              f"IAMP = {iamp_ratio:g} IREF", file=sys.stderr)
         (folder / f"{loop}.spice").write_text(text)
         (folder / f"{loop}.sp").write_text(deck(loop, header.resolve(), (folder / f"{loop}.spice").resolve(),
-                                                (folder / "unit.spice").resolve(), load))
+                                                (folder / "unit.spice").resolve(), load, iamp_ratio))
 
         # Simulate on one thread
         for name in ("voltage.txt", "current.txt"):
@@ -289,6 +301,7 @@ def run(args):
         figures[f"dc_gain_{loop}_db"] = 20 * math.log10(abs(gains[0][1]))
 
     figures["load_units"] = load
+    figures["iamp_ratio"] = iamp_ratio
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return figures
@@ -297,6 +310,7 @@ def run(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase margins of scl_rbias's two loops, as a signoff command")
     parser.add_argument("--load", default="1", help="unit loads on the rails, unless SIGNOFF_LOAD is set")
+    parser.add_argument("--iamp-ratio", default="1", help="IAMP as a multiple of IREF, unless SIGNOFF_IAMP_RATIO is set")
     parser.add_argument("--unit", default="build/netlist/scl_buf_1.spice", help="netlist of the unit load")
     args = parser.parse_args(argv)
     try:

@@ -4,9 +4,10 @@ Design review
 This table holds every finding of the reviews of the plan and of the work on the cells so far: the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. R1 to R12 are the
 findings of "Design review of the architecture" (the plan's first review and its review of the
-island-junction change). S1 to S5 are the five cases of the second review of the plan. W1 to W12 were found
-while the library moved to its own netlist with island junctions, W13 when a review placed the PCells away
-from their defaults, and W14 to W18 while scl_sfbuf_1, scl_tie and scl_rbias were built.
+island-junction change), and R13 to R17 those of its review of the repair step. S1 to S5 are the five cases of
+the second review of the plan. W1 to W12 were found while the library moved to its own netlist with island
+junctions, W13 when a review placed the PCells away from their defaults, W14 to W18 while scl_sfbuf_1, scl_tie
+and scl_rbias were built, and W19 to W22 while scl_rbias's VBN loop was repaired.
 
 The first review gave R1 to R7 no severity, and the second review gave its cases none. Their severity here
 is the project's own rating: high where a signed-off figure or a planted fault would be wrong, medium where
@@ -36,9 +37,9 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - The replica-bias loop rings with one cell on VBP (8° to 11° of phase margin).
      - high
      - The loop is compensated inside scl_rbias. Characterisation and signoff use an ideal replica fixture.
-     - Rows rbias_margin_vbn and rbias_margin_vbp (bench scl_rbias_loop, one unit load and 8, at 1, 10 and
-       100 nA, both corners) in the whole run. The VBP loop meets 60°. The VBN loop does not, and stands on
-       the pending list after three recorded attempts (W16).
+       The VBN loop has one integrating node since the repair (W19).
+     - Rows rbias_margin_vbn and rbias_margin_vbp (bench scl_rbias_loop, 1 and 32 unit loads, 1, 10 and
+       100 nA, IAMP = IREF/2 and 2·IREF, both corners) in the whole run.
    * - R3
      - A fixed 200 mV swing leaves the 4 to 6 U_T band.
      - high
@@ -100,6 +101,43 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - The tail folds into three series segments of 0.5u/5.335u stacked in the NMOS band, with the same
        series devices in the schematic.
      - drc, abutment and lvs of scl_buf_1 in the whole run. tests/test_stick.py.
+   * - R13
+     - Input thresholds moved to the outputs' crossing share would not measure from the crossing, and one
+       Liberty file cannot hold the shares of both buffer types.
+     - high
+     - Not built yet. Only the output thresholds move, and cells whose shares differ get Liberty files of
+       their own.
+     - The issue "Timing that adds up along a chain" (row chain_sta_error, on the pending list).
+   * - R14
+     - scl_rbias's row breaks the tap columns, and its own ties can hide the tap fault in a small slice.
+     - high
+     - Not built yet. The slice keeps scl_rbias's row at one end with at least five logic rows, and a test
+       names the rows that must report LU.b.
+     - Not built yet (plan:slice, plan:fault_tap_removed).
+   * - R15
+     - The loop was benched at 8 unit loads, while five logic rows load VBN with about 30.
+     - high
+     - The load is stated as capacitance on each rail: one unit is 35.4 fF on VBN and 21.0 fF on VBP at tt.
+       The margin rows run at 1 and 32 units, the kick and power-up rows at 32. The slice's extracted rail
+       capacitance must stay under 32 units.
+     - Rows rbias_margin_vbn and rbias_margin_vbp at 1 and 32 units, rbias_kick_* and rbias_startup_* at 32,
+       and unit_load_vbn and unit_load_vbp, in the whole run. The slice's own figure is not built yet
+       (plan:slice).
+   * - R16
+     - The CI budget was nearly spent before the slice.
+     - medium
+     - The budget is 120 core-minutes. The replica bias's benches were trimmed to fit their new rows (steps of
+       tstop/20000 in the main bench, tstop/10000 in the power-up bench).
+     - The README's section "CI time". The slice's own items are not built yet (plan:slice).
+   * - R17
+     - The second reference current IAMP was not carried through the benches and its range.
+     - medium
+     - scl_rbias takes IAMP after seven recorded topologies on one reference input had missed a row. IAMP is
+       nominally IREF, specified from IREF/2 to 2·IREF, and every bench of scl_rbias (scl_rbias,
+       scl_rbias_loop, scl_rbias_startup, scl_rbias_kick, scl_chain_sta) feeds it from the same ideal
+       generator as IREF.
+     - Rows rbias_margin_vbn and rbias_margin_vbp at IAMP = IREF/2 and 2·IREF in the whole run. The slice's
+       bench is not built yet (plan:slice).
    * - S1
      - Device mismatch sets the swing, since one replica biases a whole slice.
      - high
@@ -127,9 +165,9 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
    * - S5
      - Many gates kick VBP together.
      - medium
-     - The kick row of scl_rbias switches every gate of the largest slice at once.
+     - The kick row of scl_rbias switches every gate of the largest slice at once. MCP is sized for 32 units.
      - Rows rbias_kick_vbp, rbias_kick_vbn, rbias_kick_swing and rbias_kick_delay (bench scl_rbias_kick,
-       8 unit loads, no decoupling since scl_decap_4 is not built) in the whole run.
+       32 unit loads, no decoupling since scl_decap_4 is not built) in the whole run.
    * - W1
      - The signed-off netlist had no island junctions, so Liberty and the datasheet understated the
        delay at 10 fF by about a third.
@@ -243,10 +281,9 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
        VREF only, so MPA2's current follows VBN exactly as the diode's does, VBN's conductance cancels and
        the VBN loop has 2° to 31° of phase margin.
      - high
-     - Not fixed. A degenerated tail (attempt 3) gave at best 34° and broke the 100 nA rows, a filtered
-       tail bias (attempt 4) failed on the tail's gate leakage, and a bias from VBP with a starved OTA2
-       (attempt 5) reached 56° to 82° with one load but moved the swing and the kick rows out of bounds.
-     - Row rbias_margin_vbn, on the pending list with the five attempts (README, scl_rbias).
+     - Fixed by the repair of W19. A degenerated tail (attempt 3), a filtered tail bias (attempts 4, 6 and 7)
+       and a bias from VBP (attempts 1 and 5) had missed a row each.
+     - Row rbias_margin_vbn in the whole run, with the attempts in the README's section on scl_rbias.
    * - W17
      - OpenSTA's path delay of a chain of scl_buf_1 and scl_sfbuf_1 runs 11 to 15% over the simulated
        chain at tt, because its longest path follows the slower of Y and Y_N at each stage, while the
@@ -255,8 +292,43 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - Not fixed. OpenSTA's shortest and longest paths bracket the simulation.
      - Row chain_sta_error, on the pending list with its cause.
    * - W18
-     - scl_rbias is 143 sites (68.64 um) wide, wider than the default slice pitch of 50.40 um.
+     - scl_rbias is wider than the slice's row of 101 sites: 143 sites before the repair, 156 sites after it,
+       because its two thick-oxide capacitors (64.8 and 86.4 um²) take about 80 of them.
      - medium
-     - Not fixed in this landing. The reference slice must give it a pitch of its own, or a later
-       floorplan must fold it.
-     - The README's section on scl_rbias.
+     - Not fixed. Row rbias_width holds the cell to 48.48 um and stands on the pending list. At about 4 fF
+       per um² of thick-oxide gate the two capacitors hold about 0.6 pF, which MIM at 1.5 fF per um² over the
+       whole cell (305 um² in 101 sites) cannot hold, so the fix needs a smaller capacitance per loop as well.
+     - Row rbias_width (the LEF's size) in the whole run.
+   * - W19
+     - Any topology in which an amplifier's current follows VBN leaves VBN with a cancelled conductance and a
+       second integrating node, so the VBN loop rings (the structural cause of W16).
+     - high
+     - OTA1's tail is mirrored from IAMP, so no amplifier current follows VBN, and MND on VBN keeps its
+       conductance. The replica's top is the loop's one integrating node, with a lead resistor of two tail
+       segments under MCX whose zero follows IREF.
+     - Rows rbias_margin_vbn, rbias_margin_vbp and rbias_startup_* in the whole run.
+   * - W20
+     - The loop bench refused the operating point at ss and 100 nA, because the replica's top sat 106 mV above
+       VREF, past the bench's check of V_SW/2, from OTA1's split.
+     - high
+     - MND is built from the tail's own segment, so its current tracks IREF over current and corner, and MNB
+       is twice MNA, which centres the split. The bench keeps its check of V_SW/2.
+     - Rows rbias_margin_vbn and rbias_margin_vbp at every point in the whole run, where the bench checks the
+       operating point before each loop.
+   * - W21
+     - With IAMP, the product of OTA1's offset and its gain into VBN is about n·U_T, so over IAMP's range of
+       4:1 the split moves from about 0.8 to 0.2, the crossover moves about fourfold, and the replica's top
+       moves by about 150 mV at ss.
+     - medium
+     - The worst margin lies at IAMP = 2·IREF, 100 nA and 32 units, and the worst offset at IAMP = IREF/2,
+       100 nA and ss, 13 mV inside the bench's check in the scratch runs of this repair. Mismatch is not run
+       in the loop bench.
+     - Rows rbias_margin_vbn and rbias_margin_vbp at both ends of IAMP's range in the whole run.
+   * - W22
+     - The chain bench gave the bias 40 us to settle, while the replica's top must charge MCX from IREF alone
+       at power-up (about 26 us at 10 nA) and OTA2 then slews VBP, so the bias still moved over the second
+       half of that time.
+     - medium
+     - The chain bench's settling time is 120 us, inside the settling row's bound of 500 us at 10 nA. Its check
+       of 1 mV over the second half stays.
+     - Bench scl_chain_sta in the whole run (row chain_sta_error, whose figure is on the pending list).

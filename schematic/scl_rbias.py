@@ -2,72 +2,79 @@
 
 import hdl21 as h
 from hdl21.prefix import µ
-from ihp_hdl21.primitives import HV_NMOS, IhpMosHvParams, LV_NMOS, LV_PMOS
+from ihp_hdl21.primitives import HV_NMOS, IhpMosHvParams, IhpMosParams, LV_NMOS, LV_PMOS
 
 from scl_buf_1 import chains, device, net
 
 PORTS = (
-    ("IREF", h.Input), ("VREF", h.Input), ("VBN", h.Output), ("VBP", h.Output),
+    ("IREF", h.Input), ("IAMP", h.Input), ("VREF", h.Input), ("VBN", h.Output), ("VBP", h.Output),
     ("VDD", h.Inout), ("VSS", h.Inout),
 )
 
-# Sizes in um. The replicas copy the gate's own devices, so only the amplifiers, the diode,
-# the start-up device and the two capacitors are sized here. OTA2's tail is three series segments,
-# and each capacitor is the total width of the layout's parallel fingers at their own length.
+# Sizes in um as (width, length, parallel devices). The replicas copy the gate's own devices, so only the
+# amplifiers, the mirrors, the diode, the lead resistor and the two capacitors are sized here. Each
+# capacitor is its layout's gate fingers in parallel.
 GATE_PAIR = (0.5, 0.5)
 GATE_TAIL = (0.5, 5.335)
 GATE_LOAD = (0.7, 1.4)
 SIZES = {
-    "pair": (0.3, 0.3),
-    "tail": (0.5, 3.2),
-    "mirror": (0.7, 1.4),
-    "diode": (0.5, 4.0),
-    "start": (0.3, 8.0),
-    "tail2": (0.3, 10.0),
-    "cx": (5.1, 3.8),
-    "cp": (6.0, 6.8),
+    "pair": (1.0, 1.0, 1),
+    "pair_ref": (1.0, 1.0, 2),
+    "mirror_n": (0.5, 2.0, 1),
+    "tail1": (0.5, 2.0, 6),
+    "mirror_p": (0.3, 0.5, 1),
+    "out_p": (0.6, 0.5, 4),
+    "diode": (3.0, 5.335, 1),
+    "lead": (0.5, 5.335, 2),
+    "pair2": (0.3, 0.3, 1),
+    "tail2": (0.3, 10.0, 1),
+    "cx": (4.315, 15.02, 1),
+    "cp": (4.675, 18.485, 1),
 }
+
+
+def sized(primitive, size, thick=False):
+    width, length, count = size
+    params = IhpMosHvParams if thick else IhpMosParams
+    return primitive(params(w=width * µ, l=length * µ, m=count))
 
 
 def series(module, primitive, nodes, gate, size, names, bulk=None):
     """Series devices from nodes[0] down to nodes[-1], one name for each"""
     for top, bottom, name in zip(nodes, nodes[1:], names):
         drain, source = net(module, top), net(module, bottom)
-        instance = device(primitive, *size)(d=drain, g=gate, s=source, b=bulk or module.VSS)
+        instance = device(primitive, *size[:2])(d=drain, g=gate, s=source, b=bulk or module.VSS)
         module.add(instance, name=name)
-
-
-# Build the capacitors from thick oxide. A thin-oxide gate leaks more than IREF at 1 nA.
-def gate_capacitor(module, gate, size, name):
-    width, length = size
-    primitive = HV_NMOS(IhpMosHvParams(w=width * µ, l=length * µ))
-    module.add(primitive(d=module.VSS, g=gate, s=module.VSS, b=module.VSS), name=name)
 
 
 def rbias(name="scl_rbias", sizes=SIZES):
     module = h.Module(name=name)
     for port, direction in PORTS:
         setattr(module, port, direction())
-    for inner in ("R", "TN", "TP", "DA", "SN", "D2", "S2"):
+    for inner in ("R", "TN", "TP", "CB", "DA", "DB", "SN", "D2", "S2"):
         net(module, inner)
     VDD, VSS, VBN, VBP = module.VDD, module.VSS, module.VBN, module.VBP
 
     # Add the VBN replica under its fully-on input stack
     series(module, LV_NMOS, ["IREF", "RN1", "RN2", "RN3", "TN"], VDD, GATE_PAIR, ["MRN1", "MRN2", "MRN3", "MRN4"])
     chains(module, "TN", "VSS", VBN, 1, 3, *GATE_TAIL, lambda chain, segment: f"MTN{segment}")
-    gate_capacitor(module, module.IREF, sizes["cx"], "MCX")
 
-    # Add the first amplifier, its tail on VBN
-    pair = sizes["pair"]
-    module.add(device(LV_NMOS, *pair)(d=module.DA, g=module.IREF, s=module.SN, b=VSS), name="MNA")
-    module.add(device(LV_NMOS, *pair)(d=VDD, g=module.VREF, s=module.SN, b=VSS), name="MNB")
-    module.add(device(LV_NMOS, *sizes["tail"])(d=module.SN, g=VBN, s=VSS, b=VSS), name="MNT")
-    module.add(device(LV_PMOS, *sizes["mirror"])(d=module.DA, g=module.DA, s=VDD, b=VDD), name="MPA")
-    module.add(device(LV_PMOS, *sizes["mirror"])(d=VBN, g=module.DA, s=VDD, b=VDD), name="MPA2")
+    # Add the replica's capacitor over a lead resistor of tail segments on VBN, whose zero follows IREF
+    module.add(sized(HV_NMOS, sizes["cx"], thick=True)(d=module.CB, g=module.IREF, s=module.CB, b=VSS), name="MCX")
+    series(module, LV_NMOS, ["CB", "CB1", "VSS"], VBN, sizes["lead"], ["MRZ1", "MRZ2"])
 
-    # Add the VBN diode and the start-up source
-    module.add(device(LV_NMOS, *sizes["diode"])(d=VBN, g=VBN, s=VSS, b=VSS), name="MND")
-    module.add(device(LV_PMOS, *sizes["start"])(d=VBN, g=VBP, s=VDD, b=VDD), name="MST")
+    # Add the first amplifier: a thick-oxide pair on a tail mirrored from IAMP
+    module.add(sized(LV_NMOS, sizes["mirror_n"])(d=module.IAMP, g=module.IAMP, s=VSS, b=VSS), name="MIA")
+    module.add(sized(LV_NMOS, sizes["tail1"])(d=module.SN, g=module.IAMP, s=VSS, b=VSS), name="MNT")
+    module.add(sized(HV_NMOS, sizes["pair"], thick=True)(d=module.DA, g=module.IREF, s=module.SN, b=VSS), name="MNA")
+    module.add(sized(HV_NMOS, sizes["pair_ref"], thick=True)(d=module.DB, g=module.VREF, s=module.SN, b=VSS),
+               name="MNB")
+    module.add(sized(LV_PMOS, sizes["mirror_p"])(d=module.DA, g=module.DA, s=VDD, b=VDD), name="MPA")
+    module.add(sized(LV_PMOS, sizes["mirror_p"])(d=module.DB, g=module.DB, s=VDD, b=VDD), name="MPB")
+    module.add(sized(LV_PMOS, sizes["out_p"])(d=VBN, g=module.DA, s=VDD, b=VDD), name="MPA2")
+
+    # Add the VBN diode
+    module.add(sized(LV_NMOS, sizes["diode"])(d=VBN, g=VBN, s=VSS, b=VSS), name="MND")
 
     # Add the VBP replica half-gate, its load in an island tied to R
     module.add(device(LV_PMOS, *GATE_LOAD)(d=module.R, g=VBP, s=VDD, b=module.R), name="MLP")
@@ -75,12 +82,13 @@ def rbias(name="scl_rbias", sizes=SIZES):
     chains(module, "TP", "VSS", VBN, 1, 3, *GATE_TAIL, lambda chain, segment: f"MTP{segment}")
 
     # Add the second amplifier, whose output is VBP itself
-    module.add(device(LV_NMOS, *pair)(d=module.D2, g=module.R, s=module.S2, b=VSS), name="MN4")
-    module.add(device(LV_NMOS, *pair)(d=VBP, g=module.VREF, s=module.S2, b=VSS), name="MN3")
+    pair2 = sizes["pair2"][:2]
+    module.add(device(LV_NMOS, *pair2)(d=module.D2, g=module.R, s=module.S2, b=VSS), name="MN4")
+    module.add(device(LV_NMOS, *pair2)(d=VBP, g=module.VREF, s=module.S2, b=VSS), name="MN3")
     module.add(device(LV_PMOS, *GATE_LOAD)(d=module.D2, g=module.D2, s=VDD, b=VDD), name="MPP4")
     module.add(device(LV_PMOS, *GATE_LOAD)(d=VBP, g=module.D2, s=VDD, b=VDD), name="MPP3")
     series(module, LV_NMOS, ["S2", "S21", "S22", "VSS"], VBN, sizes["tail2"], ["MNT2_1", "MNT2_2", "MNT2_3"])
-    gate_capacitor(module, VBP, sizes["cp"], "MCP")
+    module.add(sized(HV_NMOS, sizes["cp"], thick=True)(d=VSS, g=VBP, s=VSS, b=VSS), name="MCP")
     return module
 
 

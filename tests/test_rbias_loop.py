@@ -20,7 +20,7 @@ def device_lines(text):
 
 # Breaking the loops
 
-def test_vbn_break_moves_the_mirror_and_the_start_up_device():
+def test_vbn_break_moves_every_pmos_diffusion():
     print("breaking the VBN loop of the test netlist")
     text, moved = loop.broken_netlist((CASES / "rbias.spice").read_text(), "VBN", loop.LOOPS["vbn"][1])
     devices = device_lines(text)
@@ -29,7 +29,7 @@ def test_vbn_break_moves_the_mirror_and_the_start_up_device():
     assert devices["X3"][2] == "VBP"
     assert devices["X2"][1:3] == ["VBN", "VBN"]
     assert devices["Cw0"][1] == "VBN"
-    assert ".subckt scl_rbias IREF VREF VBN VBP VDD VSS LOOP_DRIVE" in text
+    assert ".subckt scl_rbias IREF IAMP VREF VBN VBP VDD VSS LOOP_DRIVE" in text
 
 
 def test_vbp_break_moves_every_diffusion_and_no_gate():
@@ -85,6 +85,26 @@ def test_columns_refuse_short_and_garbled_rows():
 def test_load_count_refuses(text):
     with pytest.raises(loop.LoopError):
         loop.load_count(text)
+
+
+@pytest.mark.parametrize("text", ["0.49", "2.01", "-1", "half"])
+def test_iamp_share_refuses(text):
+    print(f"refusing IAMP / IREF = {text}")
+    with pytest.raises(loop.LoopError):
+        loop.iamp_share(text)
+
+
+def test_iamp_share_takes_the_ends_of_its_range():
+    print("reading IAMP / IREF at both ends of its range")
+    assert loop.iamp_share("0.5") == 0.5 and loop.iamp_share("2") == 2 and loop.iamp_share("1") == 1
+
+
+def test_deck_feeds_iamp_from_the_ratio():
+    print("writing a deck at IAMP = 2 IREF")
+    text = loop.deck("vbn", "header.spice", "vbn.spice", "unit.spice", 3, 2.0)
+    assert "Iamp VDD IAMP {2*iref}" in text
+    assert f"Xbias IREF IAMP VREF VBN VBP VDD VSS {loop.BREAK} scl_rbias" in text
+    assert sum(line.startswith("Xload") for line in text.splitlines()) == 3
 
 
 def test_load_count_reads_whole_counts():

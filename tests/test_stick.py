@@ -613,3 +613,19 @@ def test_routes_of_two_nets_touching_fail(rules, layers):
     diagram.route("N2", (3.0, 2.855, 5.0, 3.145))
     with pytest.raises(stick.StickError, match="short: Metal2 of N1 touches N2"):
         stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+
+
+@pytest.mark.parametrize("offset, refused", [(0.005, True), (0.0, False)])
+def test_overlapping_vias_fail_v1_a(rules, layers, offset, refused):
+    diagram = empty_cell(rules)
+    diagram.route("N1", (1.0, 2.855, 4.0, 3.145))
+    diagram.wire("N1", (1.0, 2.84, 4.0, 3.16))
+    diagram.via("N1", 1.2, 3.0)
+    diagram.via("N1", round(1.2 + offset, 3), 3.0)
+    compile_diagram = lambda: stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+    print(f"vias: two Via1 {offset} um apart, each {rules.V1_a} um square")
+    if refused:
+        with pytest.raises(stick.StickError, match=r"^V1\.a"):
+            compile_diagram()
+    else:
+        compile_diagram()

@@ -3,12 +3,13 @@
 `timescale 1ps/1ps
 `celldefine
 module scl_rbias (
-    IREF, VREF, VBN, VBP
+    IREF, IAMP, VREF, VBN, VBP
 `ifdef USE_POWER_PINS
     , VDD, VSS
 `endif
 );
     inout IREF;
+    inout IAMP;
     inout VREF;
     inout VBN;
     inout VBP;

@@ -28,6 +28,7 @@ DEFAULT_PORTS = {
     "HI": Port("OUTPUT", "SIGNAL", None),
     "LO": Port("OUTPUT", "SIGNAL", None),
     "IREF": Port("INOUT", BIAS_USE, None),
+    "IAMP": Port("INOUT", BIAS_USE, None),
     "VREF": Port("INOUT", BIAS_USE, None),
     "VDD": Port("INOUT", "POWER", "ABUTMENT"),
     "VSS": Port("INOUT", "GROUND", "ABUTMENT"),

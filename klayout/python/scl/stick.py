@@ -482,6 +482,14 @@ class Compiler:
             if found.count():
                 edge_pair = next(found.each())
                 raise StickError(f"{rule}: {stick.name} breaks the rule near {edge_pair.bbox()}")
+
+        # Refuse Via1 that overlap, which V1.b misses, since they merge into one shape of another size
+        size = to(r.V1_a)
+        for poly in db.Region(cell.begin_shapes_rec(L["Via1.drawing"])).merged().each():
+            box = poly.bbox()
+            if not poly.is_box() or box.width() != size or box.height() != size:
+                raise StickError(f"V1.a: two Via1 of {stick.name} overlap near {box}, where each must be one "
+                                 f"{r.V1_a} um square")
         for poly in db.Region(cell.begin_shapes_rec(L["pSD.drawing"])).merged().each():
             if poly.area() * tech.DBU ** 2 < r.pSD_k - 1e-9:
                 raise StickError(f"pSD.k: a pSD piece near {poly.bbox()} has an area under {r.pSD_k} um2")

@@ -13,7 +13,7 @@ LEF, Liberty and Verilog views.
 | scl_buf_1 | SCL buffer, Y = A, legal when A = !A_N | A, A_N (in), Y, Y_N (out), VDD, VSS, VBN, VBP |
 | scl_sfbuf_1 | SCL buffer with source-follower outputs, Y = A, legal when A = !A_N | A, A_N (in), Y, Y_N (out), VDD, VSS, VBN, VBP |
 | scl_tie | constant SCL levels, HI = 1 and LO = 0 | HI, LO (out), VDD, VSS, VBN, VBP |
-| scl_rbias | replica bias of a slice, drives the rails VBN and VBP | IREF, VREF (analog), VBN, VBP (driven rails), VDD, VSS |
+| scl_rbias | replica bias of a slice, drives the rails VBN and VBP | IREF, IAMP, VREF (analog), VBN, VBP (driven rails), VDD, VSS |
 | scl_tap | substrate tie to VSS | VDD, VSS, VBN, VBP |
 
 The suffix _1 is the unit tail current, which equals the slice reference current IREF (10 nA). The logic levels are
@@ -69,24 +69,43 @@ ratio 3 on, a pSD tie stands between the sink chains of each block, so that no t
 
 ### scl_rbias
 
-scl_rbias makes VBN and VBP for a slice from the reference current IREF, pushed into its pin IREF, and the
-voltage VREF = VDD − V_SW. It holds two loops, as the ideal fixture does.
+scl_rbias makes VBN and VBP for a slice from two reference currents pushed into its pins, IREF and IAMP, and the
+voltage VREF = VDD − V_SW. IAMP biases the first amplifier only. It is nominally equal to IREF and is specified
+from IREF/2 to 2·IREF, so you feed it from the same generator as IREF (a second mirror output). The cell holds two
+loops, as the ideal fixture does.
+
+| pin | direction | what you connect |
+|---|---|---|
+| IREF | current in | the slice's reference current, 1 to 100 nA, pushed in from VDD's side |
+| IAMP | current in | a second output of the same generator, IREF/2 to 2·IREF |
+| VREF | voltage in | VDD − V_SW, the corner's swing below VDD |
+| VBN, VBP | driven rails | the row's bias rails, by abutment |
+| VDD, VSS | supplies | the row's rails |
 
 | loop | replica | amplifier | holds |
 |---|---|---|---|
-| VBN | IREF flows into a copy of the gate's stack, four fully-on 0.5u/0.5u input segments over the three tail segments on VBN. The stack's top, the pin IREF itself, is the loop's dominant pole, with the thick-oxide capacitor MCX | OTA1 (MNA, MNB, 0.3u/0.3u) compares IREF's node with VREF, and its mirror MPA2 feeds the diode MND on VBN, so VBN is a low-impedance node. OTA1's tail MNT runs from VBN | the stack's top at VREF, so the replica tail carries IREF at the gate's own tail voltage |
+| VBN | IREF flows into a copy of the gate's stack, four fully-on 0.5u/0.5u input segments over the three tail segments on VBN. The stack's top, the pin IREF itself, is the loop's one integrating node, with the thick-oxide capacitor MCX over a lead resistor | OTA1, a thick-oxide pair (MNA 1u/1u, MNB two of them) on a tail of six times IAMP (mirror MIA, MNT), compares IREF's node with VREF. Its mirror MPA2 (eight times MPA) feeds the diode MND (six 0.5u/5.335u devices) on VBN | the stack's top at VREF, so the replica tail carries IREF at the gate's own tail voltage |
 | VBP | a replica half-gate: a tail on VBN, a fully-on input stack and one load 0.7u/1.4u in an island tied to its drain R, as in the gate | OTA2 (MN3, MN4, 0.3u/0.3u, mirror MPP3 and MPP4 of the load's size), whose output is VBP itself, with the thick-oxide capacitor MCP as its dominant pole. OTA2's tail is three 0.3u/10u segments on VBN | R at VREF, so a gate's low output sits at VDD − V_SW |
 
-At power-up MCP holds VBP low, so the weak PMOS MST (0.3u/8u, gate on VBP) lifts VBN and the amplifiers, whose tails
-hang from VBN, come alive. In operation MST injects about 4% of IREF into VBN, which the VBN loop absorbs.
+No amplifier current follows VBN in the VBN loop, so MND's conductance on VBN is not cancelled and the replica's
+top is the loop's only integrating node. MCX (sg13_hv_nmos, gate on IREF) sits over the lead resistor MRZ1 and MRZ2,
+two tail segments in series with their gates on VBN, whose conductance scales with IREF. The loop's zero therefore
+follows the tail's transconductance from 1 to 100 nA. MND is built from the tail's own segment, so its current
+tracks IREF at every current and corner, and OTA1's split stays within about ±1.8·n·U_T of the middle over IAMP's
+range. MNB is twice MNA, which centres the replica's top on VREF over that range.
 
-Both capacitors are thick-oxide NMOS (sg13_hv_nmos): MCX of 19.4 um² (about 0.08 pF) and MCP of 40.8 um² (about 0.17 pF). A thin-oxide gate
-capacitor leaks about 144 pA per um² at 1 V, more than IREF at 1 nA, and the inputs of both amplifiers are
-0.3u/0.3u for the same reason. The replica is one unit at IREF, not four at 4 × IREF as the fixture has, because
-multiplying IREF would need a mirror whose error goes straight into every gate's current.
+IAMP keeps OTA1 alive from the first microseconds of power-up, whatever VBN does, so the cell needs no start-up
+device and has no zero-current state. OTA2's tail hangs from VBN, which OTA1 lifts as soon as IREF and IAMP flow.
 
-The cell is 143 sites (68.64 um) wide, with a pSD tie in its middle (LU.b). Its VBN loop has too little phase margin
-(see Verification), so it is signed off with that row open.
+Both capacitors are thick-oxide NMOS (sg13_hv_nmos), because a thin-oxide gate leaks about 144 pA per um² at 1 V,
+more than IREF at 1 nA. OTA1's pair is thick-oxide for the same reason. MCX is 64.8 um² and MCP 86.4 um². MCP is
+sized for the kick of 32 unit loads switching at once. The replica is one unit at IREF, not four at 4 × IREF as the
+fixture has, because multiplying IREF would need a mirror whose error goes straight into every gate's current.
+
+The load of a slice is stated in unit loads, the rail load of one scl_buf_1. One unit is 35.4 fF on VBN and
+21.0 fF on VBP at tt (34.8 fF and 18.9 fF at ss), from the rows unit_load_vbn and unit_load_vbp. scl_sfbuf_1
+counts three units on VBN and scl_tie one. The margin rows run with 1 and 32 units, so a slice's extracted rail
+capacitance must stay under 32 units, 1.13 pF on VBN and 0.67 pF on VBP.
 
 ### scl_tie
 
@@ -371,49 +390,73 @@ The other cells are held to these rows:
 | scl_tie | tie_lo_swing, tie_hi_drop, tie_supply_current | VDD − LO 5.5 to 6.5 U_T, VDD − HI at most 0.6 U_T, current 9 to 11 nA |
 | scl_buf_1, scl_sfbuf_1 | buf_delay_100ff, sfbuf_delay_100ff | delay at 100 fF on each output, a recording bound of 3 us |
 | scl_rbias | rbias_gate_current, rbias_gate_current_switched, rbias_swing | one scl_buf_1 biased by scl_rbias from power-up at IREF = 1, 10 and 100 nA: its current within 5% of IREF before and after it switches, and its swing 5.5 to 6.5 U_T (bench scl_rbias) |
-| scl_rbias | rbias_settle_* | VBN and VBP within 1% of V_SW of their final values within a quarter of the bench's hold, 500 us × 10 nA / IREF |
-| scl_rbias | rbias_margin_vbn, rbias_margin_vbp | the phase margin of each loop at least 60° with one unit load (the rail load of one scl_buf_1) and with 8, the largest slice specified (bench scl_rbias_loop). The script cuts each loop on the extracted netlist by topology: every PMOS diffusion on VBN (MPA2 and MST) or every diffusion on VBP moves to a node of its own, with a Tian probe between it and the rail |
-| scl_rbias | rbias_kick_* | 8 unit loads switching at once with no decoupling: the kick on VBN and VBP at most 2 mV, and a victim scl_buf_1's swing and delay within 5% of the same gate under the ideal fixture (bench scl_rbias_kick) |
+| scl_rbias | rbias_settle_* | VBN and VBP within 1% of their final values within a quarter of the bench's hold, 500 us × 10 nA / IREF |
+| scl_rbias | rbias_margin_vbn, rbias_margin_vbp | the phase margin of each loop at least 60° with one unit load (the rail load of one scl_buf_1) and with 32, the largest slice specified, at IAMP = IREF/2 and 2·IREF (bench scl_rbias_loop). The script cuts each loop on the extracted netlist by topology: every PMOS diffusion on VBN (MPA2) or every diffusion on VBP moves to a node of its own, with a Tian probe between it and the rail. It refuses an operating point whose replica's top or R lies more than V_SW/2 from VREF |
+| scl_rbias | rbias_startup_current, rbias_startup_swing, rbias_startup_settle | power-up from zero with 32 unit loads in three orders: VDD, IREF and IAMP together, both currents 100 us after VDD, and VDD ramped ten times slower. A gate's current within 5% of IREF (a zero-current state fails it), its swing 5.5 to 6.5 U_T, and the rails within 1% of their final values within a quarter of the hold (bench scl_rbias_startup) |
+| scl_rbias | rbias_kick_* | 32 unit loads switching at once with no decoupling: the kick on VBN and VBP at most 2 mV, and a victim scl_buf_1's swing and delay within 5% of the same gate under the ideal fixture (bench scl_rbias_kick) |
+| scl_buf_1 | unit_load_vbn, unit_load_vbp | one scl_buf_1's small-signal capacitance on VBN and on VBP at 10 kHz × IREF / 1 nA, the unit of scl_rbias's load; recorded only (bench unit_load) |
 | scl_rbias | chain_sta_error | a chain of scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1 under one scl_rbias, its path delay against OpenSTA's on the Liberty, within 5% (bench scl_chain_sta and its post script benches/chain_sta.py) |
 
-The VBN loop of scl_rbias misses its margin, and the row stands on the pending list. Five topologies were tried,
-each in scratch runs of `signoff sim` on the schematic during this landing:
+The drawn cell is the ninth topology tried for the VBN loop. Attempts 1 to 5 ran as scratch runs of `signoff sim`
+on the schematic in the landing before, attempts 6 and 7 are the two candidates of the review's study of the VBN
+loop (the plan's section "Stability of the VBN loop", on the schematic, 1 and 8 or 32 units), and attempts 8 and 9
+ran as scratch schematic runs of this landing, with the loop bench's own cut and probe:
 
-| attempt | topology | VBN margin | why it misses |
+| attempt | topology | worst VBN margin | why it misses |
 |---|---|---|---|
-| 1 | OTA1's tail fed from VBP through a PMOS and a diode, thin-oxide capacitors | 64° at tt and 10 nA with one load, 48° with 8, 42° at ss and 100 nA | a positive path (VBN, replica P, VBP, OTA1's tail, MPA2) cancels about 90% of the diode's conductance, so VBP needed about 4 pF, whose thin-oxide leakage broke every row at 1 nA |
-| 2 | OTA1's tail on VBN, the start-up device MST, thick-oxide capacitors (the drawn cell) | 2° to 9° at tt, 3° to 31° at ss | in weak inversion the pair's split depends only on the replica's top against VREF, so MPA2 follows VBN exactly as the diode does, and VBN's conductance cancels |
-| 3 | as 2, with OTA1's tail degenerated by a diode-connected device in its source | at best 34° (tt, 1 nA), below zero at 100 nA | the tail and the diode follow VBN with unequal exponents, so the replica's top moves by 22 times over the range, and at 100 nA the gate current misses by 58 to 80% |
-| 4 | as 2, with OTA1's tail on a low-pass-filtered VBN (an off NMOS and a thick-oxide PMOS capacitor) | 80° at ss and 1 nA, the one point where the filter held | the tail's thin-oxide gate leaks more than the off NMOS conducts, so the filtered node never reaches VBN and the cell falls into its zero-current state at the other five points |
-| 5 | as 1 with thick-oxide capacitors of 19.4 and 40.8 um², and OTA2's tail starved to about 0.02 × IREF so that the VBP loop runs 11 to 44 times slower than the VBN loop | 56° to 82° with one load, 37° to 70° with 8 | VBN's own pole under 8 loads limits it at 100 nA; the starved OTA2 leaves R 9 to 23 mV below VREF, so the swing reaches 6.6 U_T at ss, and the victim's swing and delay move by 6 to 16% in the kick; its bias devices would need widths under the drawable 0.30 um |
+| 1 | OTA1's tail fed from VBP through a PMOS and a diode, thin-oxide capacitors | 42° at ss and 100 nA (8 units) | a positive path (VBN, replica P, VBP, OTA1's tail, MPA2) cancels about 90% of the diode's conductance, so VBP needed about 4 pF, whose thin-oxide leakage broke every row at 1 nA |
+| 2 | OTA1's tail on VBN, the start-up device MST, thick-oxide capacitors (the cell drawn before) | 2° (8 units) | in weak inversion the pair's split depends only on the replica's top against VREF, so MPA2 follows VBN exactly as the diode does, and VBN's conductance cancels |
+| 3 | as 2, with OTA1's tail degenerated by a diode-connected device in its source | below zero at 100 nA | the tail and the diode follow VBN with unequal exponents, so the replica's top moves by 22 times over the range, and at 100 nA the gate current misses by 58 to 80% |
+| 4 | as 2, with OTA1's tail on a low-pass-filtered VBN (an off NMOS and a thick-oxide PMOS capacitor) | zero-current state at five of six points | the tail's thin-oxide gate leaks more than the off NMOS conducts, so the filtered node never reaches VBN |
+| 5 | as 1 with thick-oxide capacitors, and OTA2's tail starved to about 0.02 × IREF | 37° (8 units) | VBN's own pole under 8 loads limits it at 100 nA, the swing reaches 6.6 U_T at ss, and the kick moves the victim by 6 to 16% |
+| 6 | as 2, with OTA1's tail on a copy of VBN filtered by a diode-connected long NMOS into a thick-oxide capacitor, a lead resistor in triode on VBN under MCX, a start-up device | 47.6° (32 units) | the filter's conductance scales as IREF·exp(−VBN/U_T), so power-up fails at tt and 100 nA, and three points miss 60° at 32 units |
+| 7 | as 6, with the diode and mirror doubled, OTA1 unbalanced and MIM capacitors | 64.8° (32 units) | power-up still fails at tt and 100 nA (a gate's current −34%), and its MIM capacitors are larger than the cell |
+| 8 | OTA1's tail mirrored from IAMP, a thin-oxide pair 0.3u/0.3u, a diode 0.5u/4u, a lead resistor of two tail segments | 44° at ss, 100 nA, 32 units and IAMP = 2·IREF | the diode's current does not track the tail's over IREF, so at IAMP = IREF/2 the split saturates and the replica's top sits 142 mV above VREF at ss and 100 nA, past the bench's check |
+| 9 | as 8, with a thick-oxide pair 1u/1u (MNB twice MNA), a diode of the tail's own segment (3u/5.335u) and larger capacitors (the drawn cell) | 71.3° on the schematic | meets every row |
 
-The drawn cell is attempt 2. It meets every static row and every kick row, and its VBP loop has 67° to 89° on the
-extracted netlist. The CI run of commit 80be04d (under taskset -c 0,1) measured, over tt and ss and IREF = 1, 10 and
-100 nA:
+Attempts 8 and 9 take the second reference current IAMP, which the plan allows once three topologies on one
+reference input have missed a row. The CI run of this landing measured, over tt and ss, IREF = 1, 10 and 100 nA,
+1 and 32 unit loads and IAMP = IREF/2 and 2·IREF:
 
 | rows | least | greatest | bound |
 |---|---|---|---|
-| rbias_gate_current, rbias_gate_current_switched | −0.04% | +0.12% | within 5% |
+| rbias_gate_current, rbias_gate_current_switched | −0.003% | +0.43% | within 5% |
 | rbias_swing | 5.93 U_T | 6.00 U_T | 5.5 to 6.5 U_T |
-| rbias_settle_1na, _10na, _100na | 247 us, 39 us, 4.9 us | 434 us, 47 us, 6.7 us | 5000, 500, 50 us |
-| rbias_kick_vbn, rbias_kick_vbp | 0.13 mV, 0.61 mV | 0.33 mV, 1.10 mV | at most 2 mV |
-| rbias_kick_swing, rbias_kick_delay | +0.85%, +0.28% | +1.74%, +3.00% | within 5% |
-| rbias_margin_vbn (1 and 8 loads) | 2.3° | 30.2° | at least 60° (open) |
-| rbias_margin_vbp (1 and 8 loads) | 67.4° | 88.6° | at least 60° (open at ss, 100 nA) |
+| rbias_settle_1na, _10na, _100na | 362 us, 35 us, 3.5 us | 362 us, 36 us, 3.9 us | 5000, 500, 50 us |
+| rbias_margin_vbn (1 and 32 units) | 70.0° | 110.7° | at least 60° |
+| rbias_margin_vbp (1 and 32 units) | 77.4° | 92.8° | at least 60° |
+| rbias_startup_current (three orders, 32 units) | −0.59% | +0.43% | within 5% |
+| rbias_startup_swing | 5.93 U_T | 6.00 U_T | 5.5 to 6.5 U_T |
+| rbias_startup_settle | 0.002 | 0.021 | at most 0.25 of the hold |
+| rbias_kick_vbn, rbias_kick_vbp (32 units) | 0.21 mV, 0.99 mV | 0.38 mV, 1.70 mV | at most 2 mV |
+| rbias_kick_swing, rbias_kick_delay | +0.89%, −0.16% | +1.74%, +4.78% | within 5% |
 
-At ss and 100 nA the loop bench refuses the operating point, because the replica's top sits 106 mV above VREF,
-past the bench's check of V_SW/2. The chain bench does not settle under the real bias at either corner (the bias
-moves by 0.11 V and 0.13 V over the second half of its settling time), so the chain gives no delay to compare. Attempt 5 shows the direction for the next landing: OTA1's tail biased from a node that does not
-follow VBN, with the VBP loop an order slower than the VBN loop, at a swing accuracy that the starved OTA2 does not
-give yet.
+The worst VBN margin lies at 100 nA, 32 units and IAMP = 2·IREF, where OTA1's split is most even and its gain
+into VBN highest. The replica's top lies −66 mV to +90 mV from VREF over all points, the highest at ss,
+100 nA and IAMP = IREF/2, inside the loop bench's check of V_SW/2 (103 mV at ss). The kick's delay row has the
+least room, at tt and 1 nA. The cell is 156 sites (74.88 um) wide, over the 101 sites of a slice's row, so row
+rbias_width stands on the pending list (see the design review, W18).
+
+At the fast corner (1.32 V, −40 °C, V_SW = 6 U_T = 0.1205 V, the kit's ff models), which is not yet a
+configuration of the library, a scratch run of the loop bench and the main bench (`signoff sim` of a copy of the configuration
+with an ff corner added, on the extracted netlist of this landing) gave:
+
+| rows | least | greatest | bound |
+|---|---|---|---|
+| rbias_margin_vbn (1 and 32 units, both ends of IAMP) | 68.4° | 112.5° | at least 60° |
+| rbias_margin_vbp | 74.4° | 86.2° | at least 60° |
+| rbias_gate_current, rbias_gate_current_switched | −0.04% | +0.04% | within 5% |
+| rbias_swing | 5.92 U_T | 5.95 U_T | 5.5 to 6.5 U_T |
+| rbias_settle_1na, _10na, _100na | 432 us, 44 us, 4.6 us | | 5000, 500, 50 us |
 
 A chain of scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1 under one scl_rbias is set beside OpenSTA. The post
 script writes the same chain as a Verilog netlist, runs OpenSTA on the corner's Liberty with the deck's input
-slew and load, and prints the greater of the rise and fall differences. OpenSTA's longest path follows the slower
-of Y and Y_N at each stage, while a differential stage switches where they cross, so OpenSTA runs long at tt. A
-run of the same bench with the ideal fixture in place of scl_rbias, and one with the input slew on the Liberty's
-grid, gave 11.6% and 11.7%, against 14.5% with the real bias, and OpenSTA's shortest and longest paths bracket
-the simulated chain (scratch runs of this landing). The row stands on the pending list with this cause.
+slew and load, and prints the greater of the rise and fall differences. The bench powers the slice up from zero
+and gives the bias 120 us to settle, because the replica's top charges MCX from IREF alone (about 26 us at 10 nA).
+The bias must then move by less than 1 mV over the second half of that time, and it does at both corners. OpenSTA
+runs 10.6% over the simulated chain at tt and 1.4% at ss in the CI run of this landing, because every Liberty arc
+runs from 50% to 50% of one pin while a differential stage switches where its inputs cross. The row stands on the
+pending list with this cause, which the Liberty thresholds of the next step address.
 
 signoff/sg13g2_scl_range.toml signs off the bias range. It is of kind models, with the corners tt_1na, ss_1na,
 tt_100na and ss_100na of signoff/sg13g2_scl_range.limits.toml (tt and ss at IREF = 1 nA and 100 nA), and runs
