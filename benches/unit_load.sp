@@ -29,7 +29,8 @@ Gfx_p VSS VBP fx_r fx_ref 1n
 Cfx_p VBP VSS 10p
 Rfx_p VBP VSS 1T
 
-* Hold one copy in each static state, and move each rail of its own copy through a series source
+* Hold both copies in one static state, and move each rail of its own copy through a series source. The
+* admittance is the current over the copy's own rail voltage, so the fixture's finite servo drops out.
 VA A VSS {vdd}
 VA_N A_N VSS {vdd - vsw}
 Vac_n VBN VBN_N dc 0 ac 1
@@ -42,12 +43,12 @@ set num_threads=1
 op
 alter vac_p acmag=0
 ac lin 1 $&frequency $&frequency
-let c_vbn_ff = 1e15*imag(-i(vac_n))/(2*pi*frequency)
+let c_vbn_ff = real(1e15*imag(i(vac_n)/v(VBN_N))/(2*pi*frequency))
 print c_vbn_ff
 alter vac_n acmag=0
 alter vac_p acmag=1
 ac lin 1 $&frequency $&frequency
-let c_vbp_ff = 1e15*imag(-i(vac_p))/(2*pi*frequency)
+let c_vbp_ff = real(1e15*imag(i(vac_p)/v(VBP_P))/(2*pi*frequency))
 print c_vbp_ff
 .endc
 .end

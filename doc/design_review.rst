@@ -117,7 +117,7 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
    * - R15
      - The loop was benched at 8 unit loads, while five logic rows load VBN with about 30.
      - high
-     - The load is stated as capacitance on each rail: one unit is 35.4 fF on VBN and 21.0 fF on VBP at tt.
+     - The load is stated as capacitance on each rail: one unit is 35.5 fF on VBN and 21.0 fF on VBP at tt.
        The margin rows run at 1 and 32 units, the kick and power-up rows at 32. The slice's extracted rail
        capacitance must stay under 32 units.
      - Rows rbias_margin_vbn and rbias_margin_vbp at 1 and 32 units, rbias_kick_* and rbias_startup_* at 32,

@@ -95,7 +95,7 @@ def run_deck(deck, corner_name, folder, cdl=CDL, cell="scl_buf_1", **overrides):
     body = [line for line in deck.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
     parameters = {"vdd": entry["vdd"], **entry.get("params", {}), **overrides}
     text = [f"{deck.stem} standalone at {corner_name}", f".lib cornerMOSlv.lib mos_{entry['process']}",
-            f".temp {entry['temp']}", ".include cell.spice", *body,
+            f".lib cornerMOShv.lib mos_{entry['process']}", f".temp {entry['temp']}", ".include cell.spice", *body,
             *(f".param {name}={value}" for name, value in parameters.items()), ".end"]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
 

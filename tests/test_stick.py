@@ -1,6 +1,7 @@
 # Stick compiler and cell layouts
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -578,6 +579,17 @@ def test_route_and_vias_are_drawn(rules, layers):
     assert vias.count() == 2 and metal2.count() == 1
 
 
+def compiles_or_refuses(rules, layers, diagram, refused, rule):
+    """Compile the diagram, which must be refused with the rule's name when refused is set"""
+    def compile_diagram():
+        return stick.Compiler(rules, layers).compile(diagram, build.make_layout())
+    if refused:
+        with pytest.raises(stick.StickError, match=rf"^{re.escape(rule)}"):
+            compile_diagram()
+    else:
+        compile_diagram()
+
+
 @pytest.mark.parametrize("pitch, refused", [(0.405, True), (0.41, False)])
 def test_vias_keep_v1_b(rules, layers, pitch, refused):
     diagram = empty_cell(rules)
@@ -585,26 +597,16 @@ def test_vias_keep_v1_b(rules, layers, pitch, refused):
     diagram.via("N1", 1.2, 3.0)
     diagram.via("N1", round(1.2 + pitch, 3), 3.0)
     diagram.wire("N1", (1.0, 2.84, 4.0, 3.16))
-    compile_diagram = lambda: stick.Compiler(rules, layers).compile(diagram, build.make_layout())
     print(f"vias: pitch {pitch} um, V1.b is {rules.V1_b} um")
-    if refused:
-        with pytest.raises(stick.StickError, match=r"^V1\.b"):
-            compile_diagram()
-    else:
-        compile_diagram()
+    compiles_or_refuses(rules, layers, diagram, refused, "V1.b")
 
 
 @pytest.mark.parametrize("length, refused", [(0.49, True), (0.50, False)])
 def test_lone_route_keeps_m2_d(rules, layers, length, refused):
     diagram = empty_cell(rules)
     diagram.route("N1", (1.0, 2.855, round(1.0 + length, 3), 3.145))
-    compile_diagram = lambda: stick.Compiler(rules, layers).compile(diagram, build.make_layout())
     print(f"route: {length} by 0.29 um against M2.d of {rules.Mn_d} um2")
-    if refused:
-        with pytest.raises(stick.StickError, match=r"^M2\.d"):
-            compile_diagram()
-    else:
-        compile_diagram()
+    compiles_or_refuses(rules, layers, diagram, refused, "M2.d")
 
 
 def test_routes_of_two_nets_touching_fail(rules, layers):
@@ -622,10 +624,5 @@ def test_overlapping_vias_fail_v1_a(rules, layers, offset, refused):
     diagram.wire("N1", (1.0, 2.84, 4.0, 3.16))
     diagram.via("N1", 1.2, 3.0)
     diagram.via("N1", round(1.2 + offset, 3), 3.0)
-    compile_diagram = lambda: stick.Compiler(rules, layers).compile(diagram, build.make_layout())
     print(f"vias: two Via1 {offset} um apart, each {rules.V1_a} um square")
-    if refused:
-        with pytest.raises(stick.StickError, match=r"^V1\.a"):
-            compile_diagram()
-    else:
-        compile_diagram()
+    compiles_or_refuses(rules, layers, diagram, refused, "V1.a")

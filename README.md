@@ -102,10 +102,17 @@ more than IREF at 1 nA. OTA1's pair is thick-oxide for the same reason. MCX is 6
 sized for the kick of 32 unit loads switching at once. The replica is one unit at IREF, not four at 4 × IREF as the
 fixture has, because multiplying IREF would need a mirror whose error goes straight into every gate's current.
 
-The load of a slice is stated in unit loads, the rail load of one scl_buf_1. One unit is 35.4 fF on VBN and
-21.0 fF on VBP at tt (34.8 fF and 18.9 fF at ss), from the rows unit_load_vbn and unit_load_vbp. scl_sfbuf_1
+The cell is 156 sites (74.88 um) wide. From left to right it holds the VBN replica with the pin IREF, MND with the
+lead resistor over it, MCX, OTA1's NMOS with the pin IAMP, OTA2 under one VDD island that holds the PMOS of both
+amplifiers, the VBP replica with its load's island, and MCP. Two pSD ties near the middle keep LU.b, and the
+floorplan refuses any drawing in which two ties, the taps beside the cell counted, stand more than 38 um apart.
+The capacitors take about half of the width, so the cell does not fit the 101 sites of a slice's row yet (row
+rbias_width, on the pending list).
+
+The load of a slice is stated in unit loads, the rail load of one scl_buf_1. One unit is 35.5 fF on VBN and
+21.0 fF on VBP at tt (34.9 fF and 19.0 fF at ss), from the rows unit_load_vbn and unit_load_vbp. scl_sfbuf_1
 counts three units on VBN and scl_tie one. The margin rows run with 1 and 32 units, so a slice's extracted rail
-capacitance must stay under 32 units, 1.13 pF on VBN and 0.67 pF on VBP.
+capacitance must stay under 32 units, 1.14 pF on VBN and 0.67 pF on VBP at tt.
 
 ### scl_tie
 
@@ -177,7 +184,7 @@ the PCells and the batch build.
 | NWell islands | one island for each load, 2.97 by 1.32 um in scl_buf_1, its drain butted against the ntap that ties the island to it | bulk tied to drain. Islands keep at least 0.9 um (half of NW.b1) from every cell edge, so any two cells abut in any flip, and 2.34 um from each other. The butted tie keeps its own contact, because the kit's LU.a counts an ntap only where it has one |
 | supply crossings | Metal2 jumpers for VSS and for each load's VDD, under OBS in the LEF | Metal1 cannot cross the bias rails. Each jumper keeps 0.105 um from the row edge |
 | pins | Metal1, each signal pin holding a Via1 on a Metal2 track (x = 0.24 + k·0.48 um) | the compiler refuses a pin with no such place |
-| thick oxide | the capacitors of scl_rbias only, as sg13_hv_nmos under ThickGateOx, TGO.c past their diffusion | a thin-oxide gate leaks more than IREF at 1 nA. The compiler refuses Gat.a3, TGO.b, TGO.d, TGO.e and NW.d1 |
+| thick oxide | the capacitors and OTA1's pair of scl_rbias only, as sg13_hv_nmos under ThickGateOx, TGO.c past their diffusion | a thin-oxide gate leaks more than IREF at 1 nA. The compiler refuses Gat.a3, TGO.b, TGO.d, TGO.e and NW.d1 |
 | substrate ties | none in the logic cells at their defaults. scl_tap carries a pSD tie centred on the VSS rail, symmetric about the row edge, with one contact on each inner site boundary | flipped rows merge the ties of aligned tap columns, and taps of any width put their contacts on the same grid |
 | tap spacing | tap columns aligned across all rows, 81 sites (38.88 um) apart, the first column within 20 um of each row end | LU.b (20 um from any N+Activ to a pSD tie) is measured in the plane. 38.88 um is the largest site multiple under 40 um minus the tap width (0.96 um). The NMOS band lies at most 3.67 um above the tap's rail, so the farthest N+Activ is about 19.8 um from a tie |
 
@@ -397,9 +404,9 @@ The other cells are held to these rows:
 | scl_buf_1 | unit_load_vbn, unit_load_vbp | one scl_buf_1's small-signal capacitance on VBN and on VBP at 10 kHz × IREF / 1 nA, the unit of scl_rbias's load; recorded only (bench unit_load) |
 | scl_rbias | chain_sta_error | a chain of scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1 under one scl_rbias, its path delay against OpenSTA's on the Liberty, within 5% (bench scl_chain_sta and its post script benches/chain_sta.py) |
 
-The drawn cell is the ninth topology tried for the VBN loop. Attempts 1 to 5 ran as scratch runs of `signoff sim`
+The drawn cell is the eleventh topology tried for the VBN loop. Attempts 1 to 5 ran as scratch runs of `signoff sim`
 on the schematic in the landing before, attempts 6 and 7 are the two candidates of the review's study of the VBN
-loop (the plan's section "Stability of the VBN loop", on the schematic, 1 and 8 or 32 units), and attempts 8 and 9
+loop (the plan's section "Stability of the VBN loop", on the schematic, 1 and 8 or 32 units), and attempts 8 to 11
 ran as scratch schematic runs of this landing, with the loop bench's own cut and probe:
 
 | attempt | topology | worst VBN margin | why it misses |
@@ -411,10 +418,12 @@ ran as scratch schematic runs of this landing, with the loop bench's own cut and
 | 5 | as 1 with thick-oxide capacitors, and OTA2's tail starved to about 0.02 × IREF | 37° (8 units) | VBN's own pole under 8 loads limits it at 100 nA, the swing reaches 6.6 U_T at ss, and the kick moves the victim by 6 to 16% |
 | 6 | as 2, with OTA1's tail on a copy of VBN filtered by a diode-connected long NMOS into a thick-oxide capacitor, a lead resistor in triode on VBN under MCX, a start-up device | 47.6° (32 units) | the filter's conductance scales as IREF·exp(−VBN/U_T), so power-up fails at tt and 100 nA, and three points miss 60° at 32 units |
 | 7 | as 6, with the diode and mirror doubled, OTA1 unbalanced and MIM capacitors | 64.8° (32 units) | power-up still fails at tt and 100 nA (a gate's current −34%), and its MIM capacitors are larger than the cell |
-| 8 | OTA1's tail mirrored from IAMP, a thin-oxide pair 0.3u/0.3u, a diode 0.5u/4u, a lead resistor of two tail segments | 44° at ss, 100 nA, 32 units and IAMP = 2·IREF | the diode's current does not track the tail's over IREF, so at IAMP = IREF/2 the split saturates and the replica's top sits 142 mV above VREF at ss and 100 nA, past the bench's check |
-| 9 | as 8, with a thick-oxide pair 1u/1u (MNB twice MNA), a diode of the tail's own segment (3u/5.335u) and larger capacitors (the drawn cell) | 71.3° on the schematic | meets every row |
+| 8 | OTA1's tail mirrored from IAMP, a thin-oxide pair 0.3u/0.3u, a diode of four 0.5u/4u, a lead resistor of two tail segments | 44° at ss, 100 nA, 32 units and IAMP = 2·IREF | the diode's current does not track the tail's over IREF, so at IAMP = IREF/2 the split saturates and the replica's top sits 142 mV above VREF at ss and 100 nA, past the bench's check |
+| 9 | as 8, with a thick-oxide pair 1u/1u | 64.5° | the same diode puts the replica's top 306 mV above VREF at ss, 100 nA and IAMP = IREF/2 |
+| 10 | as 9, with a diode of three 0.5u/5.335u and OTA2's tail mirrored from IAMP as well | 47.1°, and 53.7° on VBP | OTA2's gain then follows IAMP while its load follows IREF, so the VBP loop's crossover moves with IAMP too |
+| 11 | as 9, with a diode of the tail's own segment (3u/5.335u), MNB twice MNA, OTA1's tail six times IAMP and larger capacitors (the drawn cell) | 71.3° on the schematic | meets every row |
 
-Attempts 8 and 9 take the second reference current IAMP, which the plan allows once three topologies on one
+Attempts 8 to 11 take the second reference current IAMP, which the plan allows once three topologies on one
 reference input have missed a row. The CI run of this landing measured, over tt and ss, IREF = 1, 10 and 100 nA,
 1 and 32 unit loads and IAMP = IREF/2 and 2·IREF:
 
@@ -491,7 +500,7 @@ for more than 20 minutes, while ngspice's sparse solver finished the same deck i
 
 The project's own pytest suite covers the stick compiler and its ranges, the schematic netlists, the island measurement and its
 junction model, the LEF, Liberty and Verilog writers, the characteriser's measurements, the benches (the leakage
-bench among them), the hand calculation of the delay at large loads, and the datasheet table.
+bench, scl_rbias's loop, power-up and unit-load benches among them), the hand calculation of the delay at large loads, and the datasheet table.
 
 ### 1 nA at 125 °C
 
