@@ -92,3 +92,14 @@ def test_startup_deck_feeds_iamp_from_the_iref_generator():
     sources = {line.split()[0]: line for line in text.splitlines() if re.match(r"I(ref|amp)\s", line)}
     assert sources["Iamp"] == IAMP_LINE
     assert sources["Iref"] == "Iref VDD IREF PWL(0 0 {delay} 0 {delay + ramp} {iref})"
+
+
+@pytest.mark.parametrize("vbn_share, vbp_share", [(0.3, 0.1), (0.1, 0.3)])
+def test_startup_deck_times_the_later_rail(tmp_path, vbn_share, vbp_share):
+    print(f"ideal rails that settle at {vbn_share} (VBN) and {vbp_share} (VBP) of the hold")
+    rails = (f"Vbn_step VBN VSS PWL(0 0.19 {{ramp + {vbn_share}*hold}} 0.19 {{ramp + {vbn_share}*hold + 1n}} 0.2095)\n"
+             f"Vbp_step VBP VSS PWL(0 0.90 {{ramp + {vbp_share}*hold}} 0.90 {{ramp + {vbp_share}*hold + 1n}} 0.9414)")
+    copy = deck_copy(tmp_path / "copy", STARTUP, "Xbias IREF IAMP VREF VBN VBP VDD VSS scl_rbias", rails)
+    got = figures(run_deck(copy, "tt", tmp_path / "run", CDL, "scl_buf_1", iref=1e-7), STARTUP_FIGURES)
+    print(got)
+    assert got["startup_settle_share"] == pytest.approx(max(vbn_share, vbp_share), abs=2e-3)
