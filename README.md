@@ -110,9 +110,9 @@ The capacitors take about half of the width, so the cell does not fit the 101 si
 rbias_width, on the pending list).
 
 The load of a slice is stated in unit loads, the rail load of one scl_buf_1. One unit is 35.5 fF on VBN and
-21.0 fF on VBP at tt (34.9 fF and 19.0 fF at ss), from the rows unit_load_vbn and unit_load_vbp. scl_sfbuf_1
-counts three units on VBN and scl_tie one. The margin rows run with 1 and 32 units, so a slice's extracted rail
-capacitance must stay under 32 units, 1.14 pF on VBN and 0.67 pF on VBP at tt.
+21.0 fF on VBP at tt (34.9 fF and 19.0 fF at ss), from the rows unit_load_vbn and unit_load_vbp in the CI run of
+commit 6f3c7de. scl_sfbuf_1 counts three units on VBN and scl_tie one. The margin rows run with 1 and 32 units, so
+a slice's extracted rail capacitance must stay under 32 units, 1.14 pF on VBN and 0.67 pF on VBP at tt.
 
 ### scl_tie
 
@@ -248,8 +248,8 @@ same sizes. signoff/sg13g2_scl_variants.toml, of kind analog, runs the kit's DRC
 placed between two scl_tap, and the row variant_swing of each after extraction: the smaller static swing of its two
 input states, with a replica of itself setting VBN to IREF and VBP to a low output of VDD − V_SW (bench
 benches/variant_swing.sp, at tt, ss, and ff at 1.32 V and −40 °C). `make signoff-variants` runs it, and so does
-`make test`. The figures come from that configuration's whole run in the CI run of this landing (commit
-a35084a, run under taskset -c 0,1). The swing is the least and greatest over the three corners.
+`make test`. The figures come from that configuration's whole run in the CI run of commit 6f3c7de (under
+taskset -c 0,1, section "CI time"). The swing is the least and greatest over the three corners.
 
 | variant | sizing | size | drc | lvs | swing at tt, ss, ff |
 |---|---|---|---|---|---|
@@ -261,9 +261,9 @@ a35084a, run under taskset -c 0,1). The swing is the least and greatest over the
 | scl_sfbuf_1_min | w_follow 0.30 um, l_follow 0.13 um, sink_ratio 1 | 47 sites, 142.13 um² | pass | pass | none |
 | scl_sfbuf_1_max | w_follow 1.00 um, l_follow 4.00 um, sink_ratio 4 | 129 sites, 390.10 um² | pass | pass | none |
 
-The two scl_sfbuf_1 variants were added in this landing and come from the whole run of the variants configuration
-on its commit (not under taskset). Their core is scl_buf_1's default one, so no swing row measures them, and
-tests/test_follower_and_tie.py compiles ten points of scl_sfbuf_1's ranges through the compiler's checks.
+The two scl_sfbuf_1 variants were added with commit d1e222b, and their drc and lvs come from the same run.
+Their core is scl_buf_1's default one, so no swing row measures them, and tests/test_follower_and_tie.py compiles
+ten points of scl_sfbuf_1's ranges through the compiler's checks.
 
 signoff's kind analog fails the LVS of every cell whose schematic holds no device, and a substrate tap has none, so
 the LVS of scl_tap and scl_tap_16 stands in signoff/pending with a row that begins with 'tool:'. The main
@@ -271,8 +271,9 @@ configuration signs off scl_tap's LVS under kind cells, and tests/test_ranges.py
 no device and labels its four rails.
 
 Abutment is a check of kind cells, which would also ask for Liberty, so the variants configuration does not run
-it. A scratch copy of the configuration of kind cells, run with `--only abutment,drc,lvs` on this landing's
-variants, passed all three, every pair of variants and taps in every flip among them.
+it. A scratch copy of the configuration of kind cells, run with `--only abutment,drc,lvs` on the variants of
+commit a35084a (before the scl_sfbuf_1 variants), passed all three, every pair of variants and taps in every flip
+among them. The scl_sfbuf_1 variants have not been through that check.
 
 ### Island junctions
 
@@ -302,7 +303,7 @@ capacitance of ddnwpsub at two island sizes and both corners, within 5%, so that
 on its own.
 
 The corner term is more than half of each island's capacitance. This table gives the delay at 10 fF, greater edge,
-on this landing's drawing with three netlists: Magic's extraction alone (`-D netlist=`), build/netlist with each
+on the drawing of commit 36cb722 with three netlists: Magic's extraction alone (`-D netlist=`), build/netlist with each
 island capacitor cut to its area and perimeter terms, and build/netlist as signed off. Each figure comes from
 `signoff sim signoff/sg13g2_scl.toml scl_buf_1_edges --samples 0` at commit 36cb722.
 
@@ -320,9 +321,9 @@ below came from the smaller loads, whose gate-to-bulk capacitance sits on the ou
 | drawing | area | delay at 10 fF, tt | delay at 10 fF, ss | run |
 |---|---|---|---|---|
 | first landing: 24 sites, tail 2u/4u, pair 1u/1u, loads 1u/2u, no island junctions | 72.58 um² | 224.9 ns | 264.4 ns | the first landing's datasheet run (commit e24a86f) |
-| first landing, with 8.22 fF of island junction on each output | 72.58 um² | 330.0 ns | 389.6 ns | `signoff sim` of the first landing's views with two island capacitors, a scratch run of this landing |
-| butted ties and folded tail: 23 sites, 3.57 by 1.62 um islands of 8.05 fF | 69.55 um² | 320.0 ns | 385.1 ns | `signoff sim` of the views of commit 94c2f14, a scratch run of this landing |
-| this landing: 21 sites, stacked pair, 0.7u/1.4u loads, 2.97 by 1.32 um islands of 7.33 fF | 63.50 um² | 288.3 ns | 355.3 ns | the datasheet run below |
+| first landing, with 8.22 fF of island junction on each output | 72.58 um² | 330.0 ns | 389.6 ns | `signoff sim` of the first landing's views with two island capacitors, a scratch run of the landing of commit b0f121d |
+| butted ties and folded tail: 23 sites, 3.57 by 1.62 um islands of 8.05 fF | 69.55 um² | 320.0 ns | 385.1 ns | `signoff sim` of the views of commit 94c2f14, a scratch run of the landing of commit b0f121d |
+| the drawn cell since commit 36cb722: 21 sites, stacked pair, 0.7u/1.4u loads, 2.97 by 1.32 um islands of 7.33 fF | 63.50 um² | 288.3 ns | 355.3 ns | the datasheet run below |
 | the kit's sg13g2_buf_1 | 7.26 um² | 0.076 ns | 0.116 ns | the kit's typical and slow Liberty, at its fastest input slew (18.6 ps) and 10 fF, linear between its 1 fF and 23.4 fF columns |
 
 scl_buf_1 is 8.7 times the area of sg13g2_buf_1 and some 3,800 times slower at 10 fF and tt. It draws 12 nW at any rate,
@@ -331,7 +332,7 @@ because its tail current flows at all times, and its supply current does not mov
 ## Datasheet
 
 <!-- datasheet begin: generated by scl.datasheet from a whole signoff run; do not edit -->
-From the whole run `signoff run signoff/sg13g2_scl.toml` (make test by .ci/run under taskset -c 0,1 in a clean clone on 2026-12-20, commit 80be04d, signoff 1.6c, verdict OPEN), on the library's own netlist (extraction with island junctions), under the ideal replica fixture at IREF = 10 nA.
+From the whole run `signoff run signoff/sg13g2_scl.toml` (make test by .ci/run under taskset -c 0,1 in a clean clone on 2026-12-21, commit 6f3c7de, signoff 1.6c, verdict OPEN), on the library's own netlist (extraction with island junctions), under the ideal replica fixture at IREF = 10 nA.
 
 | cell | figure | tt (1.20 V, 25 °C) | ss (1.08 V, 125 °C) | unit |
 |---|---|---|---|---|
@@ -407,7 +408,7 @@ The other cells are held to these rows:
 The drawn cell is the eleventh topology tried for the VBN loop. Attempts 1 to 5 ran as scratch runs of `signoff sim`
 on the schematic in the landing before, attempts 6 and 7 are the two candidates of the review's study of the VBN
 loop (the plan's section "Stability of the VBN loop", on the schematic, 1 and 8 or 32 units), and attempts 8 to 11
-ran as scratch schematic runs of this landing, with the loop bench's own cut and probe:
+ran as scratch schematic runs before commit f40072c, with the loop bench's own cut and probe:
 
 | attempt | topology | worst VBN margin | why it misses |
 |---|---|---|---|
@@ -424,8 +425,8 @@ ran as scratch schematic runs of this landing, with the loop bench's own cut and
 | 11 | as 9, with a diode of the tail's own segment (3u/5.335u), MNB twice MNA, OTA1's tail six times IAMP and larger capacitors (the drawn cell) | 71.3° on the schematic | meets every row |
 
 Attempts 8 to 11 take the second reference current IAMP, which the plan allows once three topologies on one
-reference input have missed a row. The CI run of this landing measured, over tt and ss, IREF = 1, 10 and 100 nA,
-1 and 32 unit loads and IAMP = IREF/2 and 2·IREF:
+reference input have missed a row. The CI run of commit 6f3c7de (section "CI time") measured, over tt and ss,
+IREF = 1, 10 and 100 nA, 1 and 32 unit loads and IAMP = IREF/2 and 2·IREF:
 
 | rows | least | greatest | bound |
 |---|---|---|---|
@@ -447,8 +448,9 @@ least room, at tt and 1 nA. The cell is 156 sites (74.88 um) wide, over the 101 
 rbias_width stands on the pending list (see the design review, W18).
 
 At the fast corner (1.32 V, −40 °C, V_SW = 6 U_T = 0.1205 V, the kit's ff models), which is not yet a
-configuration of the library, a scratch run of the loop bench and the main bench (`signoff sim` of a copy of the configuration
-with an ff corner added, on the extracted netlist of this landing) gave:
+configuration of the library, scratch runs of the loop bench, the main bench, the power-up bench and the kick bench
+(`signoff sim` of a copy of the configuration with an ff corner added, on the extracted netlist of commit 6f3c7de)
+gave the table below. The kick's delay row has the least room here too, 4.88% at 1 nA.
 
 | rows | least | greatest | bound |
 |---|---|---|---|
@@ -457,13 +459,18 @@ with an ff corner added, on the extracted netlist of this landing) gave:
 | rbias_gate_current, rbias_gate_current_switched | −0.04% | +0.04% | within 5% |
 | rbias_swing | 5.92 U_T | 5.95 U_T | 5.5 to 6.5 U_T |
 | rbias_settle_1na, _10na, _100na | 432 us, 44 us, 4.6 us | | 5000, 500, 50 us |
+| rbias_startup_current (three orders, 32 units) | −0.31% | +0.04% | within 5% |
+| rbias_startup_swing | 5.92 U_T | 5.99 U_T | 5.5 to 6.5 U_T |
+| rbias_startup_settle | 0.002 | 0.020 | at most 0.25 of the hold |
+| rbias_kick_vbn, rbias_kick_vbp (32 units) | 0.16 mV, 1.40 mV | 0.20 mV, 1.43 mV | at most 2 mV |
+| rbias_kick_swing, rbias_kick_delay | −0.39%, −1.90% | +1.01%, +4.88% | within 5% |
 
 A chain of scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1 under one scl_rbias is set beside OpenSTA. The post
 script writes the same chain as a Verilog netlist, runs OpenSTA on the corner's Liberty with the deck's input
 slew and load, and prints the greater of the rise and fall differences. The bench powers the slice up from zero
 and gives the bias 120 us to settle, because the replica's top charges MCX from IREF alone (about 26 us at 10 nA).
 The bias must then move by less than 1 mV over the second half of that time, and it does at both corners. OpenSTA
-runs 10.6% over the simulated chain at tt and 1.4% at ss in the CI run of this landing, because every Liberty arc
+runs 10.6% over the simulated chain at tt and 1.4% at ss in the same CI run, because every Liberty arc
 runs from 50% to 50% of one pin while a differential stage switches where its inputs cross. The row stands on the
 pending list with this cause, which the Liberty thresholds of the next step address.
 
@@ -471,9 +478,8 @@ signoff/sg13g2_scl_range.toml signs off the bias range. It is of kind models, wi
 tt_100na and ss_100na of signoff/sg13g2_scl_range.limits.toml (tt and ss at IREF = 1 nA and 100 nA), and runs
 logic, liberty, arcs, spec (the tap's rows, buf_max_rate_1na, buf_max_rate_100na, sfbuf_max_rate_1na,
 sfbuf_max_rate_100na, sfbuf_chain_swing_range, rbias_gate_current_range and rbias_swing_range) and rebuilt on the
-same
-cells, fixture and netlist. The rate bench's search bracket scales with IREF, 100 kHz to 10 MHz at 10 nA. The CI run
-of commit a35084a measured these rates at 10 fF, against recording bounds scaled as IREF from the 10 nA row's:
+same cells, fixture and netlist. The rate bench's search bracket scales with IREF, 100 kHz to 10 MHz at 10 nA. The
+CI run of commit 6f3c7de measured these rates at 10 fF, against recording bounds scaled as IREF from the 10 nA row's:
 
 | IREF | tt | ss | bound |
 |---|---|---|---|
@@ -506,7 +512,7 @@ bench, scl_rbias's loop, power-up and unit-load benches among them), the hand ca
 
 At IREF = 1 nA and ss the first sizing (tail 2u/4u, pair 1u/1u, loads 1u/2u) missed two rows: VBN at −68 mV and a
 swing of 5.37 U_T. Runs that removed one cause at a time, on operating points of the first sizing with ddnwpsub on
-both islands (scratch runs of this landing), split the loss of 0.77 U_T:
+both islands (scratch runs of the landing of commit b0f121d), split the loss of 0.77 U_T:
 
 | cause | share of the loss |
 |---|---|
@@ -548,9 +554,12 @@ does: with the junction in the cell but not in the replica, the swing at 1 nA an
 
 ## CI time
 
-`taskset -c 0,1 bash .ci/run` in a clean clone of commit 80be04d, with an empty HOME, took 45.3 minutes of wall time
-on two cores (2717 s, so at most 90.6 core-minutes against the budget of 100). The characterisation took 363 s at
-10 nA and 723 s at the range corners on two processes, and pytest 227 s. In the main sign-off run the spec check
-took 815 s and the logic check 482 s. Three signoff runs end it, with SIGNOFF OPEN (routed and the three scl_rbias
-and chain rows), SIGNOFF PASS (the range) and SIGNOFF OPEN (the variants, the taps' LVS). The budget is close to
-its bound, so the next landing that adds benches must also win time back.
+`taskset -c 0,1 bash .ci/run` in a clean clone of commit 6f3c7de, with an empty HOME, took 33.0 minutes of wall time
+on two cores (1980 s, so at most 66.0 core-minutes against the budget of 120; the processes used 59.8 CPU-minutes).
+The characterisation took 265 s at 10 nA and 546 s at the range corners on two processes, and pytest 243 s (670
+tests). In the main sign-off run the spec check took 666 s and the logic check 178 s. Three signoff runs end it,
+with SIGNOFF OPEN (routed, and the rows rbias_width and chain_sta_error), SIGNOFF PASS (the range) and SIGNOFF OPEN
+(the variants, the taps' LVS).
+
+The run of commit 80be04d took 45.3 minutes under the same command, with 363 s of characterisation at 10 nA
+against 265 s here. The time of a run moves with the machine's load, so two such totals compare only roughly.
