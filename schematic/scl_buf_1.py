@@ -17,9 +17,10 @@ SEGMENT_LETTERS = string.ascii_uppercase
 
 
 # Pass sizes with a prefix. A bare number reaches the netlist unscaled, and
-# the kit's subcircuits read w and l in metres.
-def device(primitive, width, length):
-    return primitive(IhpMosParams(w=width * µ, l=length * µ))
+# the kit's subcircuits read w and l in metres. A thick-oxide primitive takes
+# its own parameter class.
+def device(primitive, width, length, count=1, params=IhpMosParams):
+    return primitive(params(w=width * µ, l=length * µ, m=count))
 
 
 def net(module, name):

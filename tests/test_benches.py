@@ -19,7 +19,7 @@ OFFSET = ROOT / "benches" / "scl_buf_1_offset.sp"
 OFFSET_DUT = "Xdut A A_N Y Y_N VDD VSS VBN VBP scl_buf_1"
 EDGE_FIGURES = ["drift_mv", "swing_mv", "swing_ut", "idd_na", "delay_rise_ns", "delay_fall_ns", "delay_ns"]
 BOLTZMANN_PER_CHARGE = 8.617333262e-5
-KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|failed!|warning from checkvalid|undefined parameter|"
                         r"timestep too small|simulation\(s\) aborted", re.I)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from test_benches import CDL, ROOT, circuit_lines, figures, fixture_text, run_deck
+from test_benches import CDL, ROOT, circuit_lines, figures, fixture_text, ngspice_cell, run_deck
 
 STARTUP = ROOT / "benches" / "scl_rbias_startup.sp"
 UNIT_LOAD = ROOT / "benches" / "unit_load.sp"
@@ -14,18 +14,19 @@ IAMP_LINE = "Iamp VDD IAMP PWL(0 0 {delay} 0 {delay + ramp} {iamp_ratio*iref})"
 
 
 def both_cells(folder):
-    """scl_rbias and scl_buf_1 in one file, every kit device called as a subcircuit"""
+    """scl_rbias and scl_buf_1 in one CDL, which run_deck turns into ngspice's form"""
     folder.mkdir(parents=True, exist_ok=True)
-    lines = []
-    for path in (RBIAS_CDL, CDL):
-        for line in path.read_text().splitlines():
-            words = line.split()
-            if len(words) > 5 and words[0][0] in "mM" and words[5].startswith("sg13_"):
-                line = "X" + line
-            lines.append(line)
     path = folder / "cells.cdl"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(RBIAS_CDL.read_text() + CDL.read_text())
     return path
+
+
+def test_ngspice_cell_calls_thick_devices_as_subcircuits():
+    print("converting scl_rbias's CDL for ngspice")
+    text = ngspice_cell(RBIAS_CDL.read_text(), "scl_rbias")
+    assert "\nXMCX CB IREF CB VSS sg13_hv_nmos" in text
+    assert "\nXMNA DA IREF SN VSS sg13_hv_nmos" in text
+    assert not [line for line in text.splitlines() if line.startswith("M")]
 
 
 def deck_copy(folder, deck, old, new):

@@ -1,8 +1,8 @@
 # Stick diagram of scl_rbias and the thick-oxide strips
+from pathlib import Path
+
 import klayout.db as db
 import pytest
-
-from pathlib import Path
 
 from scl import build, stick, tech
 from scl.cells import rbias, tap

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from .. import stick as sk
 from .. import tech
-from .rails import BIAS_OFFSET, BIAS_WIDTH, ISLAND_MARGIN, add_rails, nearest_track, sized, snap
+from .rails import BIAS_OFFSET, BIAS_WIDTH, ISLAND_MARGIN, add_rails, nearest_track, sized, snap, tie_size
 
 PORTS = ["A", "A_N", "Y", "Y_N", "VDD", "VSS", "VBN", "VBP"]
 DEFAULTS = {
@@ -368,7 +368,7 @@ def spread(rules, w_tail=0.5, l_tail=5.335, tail_segments=3, w_pair=0.5, l_pair=
     x_a = compiler.snap_up(max(r.Act_b / 2, drain_x1 + r.M1_c1 + r.M1_b - tail_column_left))
 
     # Lay the NMOS blocks out, with a substrate tie where two ties would stand more than 2 LU.b apart
-    tie_length = snap(2 * r.Cnt_a + r.Cnt_b + 2 * r.Cnt_c)
+    tie_length, tie_height = tie_size(compiler, r)
     budget = 2 * (r.LU_b - 1.0)
     lengths = [half_length] + [strip_length] * tail_columns + [half_length]
     starts, ties = [], []
@@ -503,8 +503,6 @@ def spread(rules, w_tail=0.5, l_tail=5.335, tail_segments=3, w_pair=0.5, l_pair=
         cell.bar("VBN", bottom.gates[0][1], bottom.gates[-1][2], BIAS_OFFSET)
 
     # Tie the substrate between blocks, each tie taken down to VSS on Metal2
-    tie_height = compiler.snap_up(max(r.Cnt_a + 2 * r.Cnt_c, (r.pSD_k + 1e-3) / (tie_length + 2 * r.pSD_c1)
-                                      - 2 * r.pSD_c1))
     for tie_x in ties:
         tie_x = snap(tie_x)
         cell.tie("ptap", (tie_x, tail_bottom, snap(tie_x + tie_length), snap(tail_bottom + tie_height)), "VSS",

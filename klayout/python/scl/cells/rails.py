@@ -46,6 +46,13 @@ def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 3)
 
 
+def tie_size(compiler, r):
+    """Length and height of a substrate tie of two contacts whose pSD keeps pSD.k"""
+    length = snap(2 * r.Cnt_a + r.Cnt_b + 2 * r.Cnt_c)
+    height = compiler.snap_up(max(r.Cnt_a + 2 * r.Cnt_c, (r.pSD_k + 1e-3) / (length + 2 * r.pSD_c1) - 2 * r.pSD_c1))
+    return length, height
+
+
 def nearest_track(x):
     pitch = tech.SITE_WIDTH
     return snap(pitch / 2 + round((x - pitch / 2) / pitch) * pitch)

@@ -4,7 +4,7 @@ import math
 from .. import stick as sk
 from .. import tech
 from . import buf_1, tap
-from .rails import BIAS_OFFSET, BIAS_WIDTH, ISLAND_MARGIN, add_rails, sized, snap
+from .rails import BIAS_OFFSET, BIAS_WIDTH, ISLAND_MARGIN, add_rails, sized, snap, tie_size
 
 PORTS = ["IREF", "IAMP", "VREF", "VBN", "VBP", "VDD", "VSS"]
 DEFAULTS = {}
@@ -47,6 +47,7 @@ class Floorplan:
         self.compiler = sk.Compiler(rules=r, layers={})
         self.via_half = r.V1_a / 2
         self.pad_x, self.pad_y = self.compiler.via_pad()
+        self.tie = tie_size(self.compiler, r)
         self.m2_half = snap(r.V1_a / 2 + r.Vn_c1)
         self.pin_height = max(r.V1_a + 2 * r.V1_c1, r.Cnt_a + 2 * r.M1_c1)
         self.edge_via = snap(r.Mn_b / 2 + r.Vn_c + self.via_half)
@@ -165,10 +166,7 @@ class Floorplan:
 
     def substrate_tie(self, x, y):
         """A pSD tie at (x, y), taken down to VSS on Metal2; returns its right edge"""
-        r = self.r
-        tie_length = snap(2 * r.Cnt_a + r.Cnt_b + 2 * r.Cnt_c)
-        tie_height = self.compiler.snap_up(max(r.Cnt_a + 2 * r.Cnt_c, (r.pSD_k + 1e-3) / (tie_length + 2 * r.pSD_c1)
-                                               - 2 * r.pSD_c1))
+        tie_length, tie_height = self.tie
         self.cell.tie("ptap", (x, y, snap(x + tie_length), snap(y + tie_height)), "VSS", contacts=2)
         self.cell.jumper("VSS", snap(x + tie_length / 2), self.edge_via, snap(y + tie_height / 2))
         return snap(x + tie_length)
@@ -379,7 +377,7 @@ class Floorplan:
         self.vref_floor = snap(sn[1] + r.M1_b)
 
         # Tie the substrate over MIA, one pSD.j over its gate
-        tie_length = snap(2 * r.Cnt_a + r.Cnt_b + 2 * r.Cnt_c)
+        tie_length, _ = self.tie
         tie_x = self.clear_x(snap(mia.x + tie_length / 2), snap(mia.right - tie_length / 2), 0.0, tech.ROW_HEIGHT,
                              "the tie over MIA")
         self.substrate_tie(snap(tie_x - tie_length / 2), snap(mia.y + width + r.pSD_j + r.pSD_c1))
@@ -551,7 +549,7 @@ class Floorplan:
 
         # Tie the substrate over the tail's start, one pSD.j over its gates and clear of S2's jog
         tie_y = snap(tail_top + r.pSD_j + r.pSD_c1)
-        tie_length = snap(2 * r.Cnt_a + r.Cnt_b + 2 * r.Cnt_c)
+        tie_length, _ = self.tie
         tie_x = self.clear_x(snap(tail[2].gates[0][1] + tie_length / 2),
                              snap(px0 - r.M1_b - tie_length / 2 - r.Act_b), 0.0, tech.ROW_HEIGHT, "the tie over OTA2")
         self.substrate_tie(snap(tie_x - tie_length / 2), tie_y)

@@ -5,7 +5,7 @@ from .. import stick as sk
 from .. import tech
 from . import buf_1
 from .core import default_core, moved, place
-from .rails import BIAS_OFFSET, add_rails, sized, snap
+from .rails import BIAS_OFFSET, add_rails, sized, snap, tie_size
 
 PORTS = ["A", "A_N", "Y", "Y_N", "VDD", "VSS", "VBN", "VBP"]
 DEFAULTS = {"sink_ratio": 1, "w_follow": 0.5, "l_follow": 0.5}
@@ -80,9 +80,7 @@ def draw(rules, sink_ratio=1, w_follow=0.5, l_follow=0.5, name="scl_sfbuf_1"):
     probe = sink_stack(compiler, r, "Y", 1, 0.0)
     stack_length = probe[0].right
     top_rows = compiler.contact_rows(probe[-1].y, probe[-1].y + SINK_WIDTH)
-    tie_length = snap(2 * r.Cnt_a + r.Cnt_b + 2 * r.Cnt_c)
-    tie_height = compiler.snap_up(max(r.Cnt_a + 2 * r.Cnt_c, (r.pSD_k + 1e-3) / (tie_length + 2 * r.pSD_c1)
-                                      - 2 * r.pSD_c1))
+    tie_length, tie_height = tie_size(compiler, r)
 
     # Place the stacks outwards from the core, with a tie where the cell would span more than 2 LU.b
     budget = 2 * (r.LU_b - 1.0)
