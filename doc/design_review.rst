@@ -7,7 +7,7 @@ findings of "Design review of the architecture" (the plan's first review and its
 island-junction change), and R13 to R17 those of its review of the repair step. S1 to S5 are the five cases of
 the second review of the plan. W1 to W12 were found while the library moved to its own netlist with island
 junctions, W13 when a review placed the PCells away from their defaults, W14 to W18 while scl_sfbuf_1, scl_tie
-and scl_rbias were built, and W19 to W22 while scl_rbias's VBN loop was repaired.
+and scl_rbias were built, W19 to W22 while scl_rbias's VBN loop was repaired, and W23 in the review of that repair.
 
 The first review gave R1 to R7 no severity, and the second review gave its cases none. Their severity here
 is the project's own rating: high where a signed-off figure or a planted fault would be wrong, medium where
@@ -332,3 +332,12 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - The chain bench's settling time is 120 us, inside the settling row's bound of 500 us at 10 nA. Its check
        of 1 mV over the second half stays.
      - Bench scl_chain_sta in the whole run (row chain_sta_error, whose figure is on the pending list).
+   * - W23
+     - The settling rows' text said "within 1% of V_SW of their final values", while the benches scl_rbias and
+       scl_rbias_startup take a band of 1% of each rail's own final value: about 2 mV on VBN and 9 mV on VBP at
+       tt and 10 nA, against 1.5 mV for 1% of V_SW. The rows were looser than their text.
+     - medium
+     - The text now states the benches' band, which is unchanged. A scratch copy of both benches with a band of
+       1% of V_SW on both rails (`signoff sim` at tt and ss, commit e4f333c) met every settling row: 369 to 401
+       us, 37.6 to 37.8 us and 3.7 to 4.2 us at 1, 10 and 100 nA, and 0.004 to 0.025 of the hold after power-up.
+     - Rows rbias_settle_* and rbias_startup_settle in the whole run; the tighter band in that scratch run only.
