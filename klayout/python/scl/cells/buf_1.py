@@ -5,7 +5,8 @@ import klayout.db as db
 
 from .. import stick as sk
 from .. import tech
-from .rails import BIAS_OFFSET, BIAS_WIDTH, ISLAND_MARGIN, add_rails, nearest_track, sized, snap, tie_size
+from .rails import (BIAS_OFFSET, BIAS_WIDTH, ISLAND_MARGIN, add_rails, nearest_track, rail_tie, sized, snap,
+                    tie_size)
 
 PORTS = ["A", "A_N", "Y", "Y_N", "VDD", "VSS", "VBN", "VBP"]
 DEFAULTS = {
@@ -69,6 +70,14 @@ def pair_items(gate, output, segments, length, contact):
     if segments < 1:
         raise sk.StickError(f"pair_segments: {segments} segments, and each input device needs one at least")
     return ["TAIL"] + [sk.Gate(gate, length, contact=contact) for _ in range(segments)] + [output]
+
+
+def tie_sites(sites):
+    """First sites of the rail ties that split a row cell into parts no wider than the space between tap columns"""
+    count = max(0, math.ceil((sites - tech.TAP_GAP) / tech.TAP_PITCH))
+    free = sites - count * tech.TAP_SITES
+    parts = [free // (count + 1) + (1 if k < free % (count + 1) else 0) for k in range(count + 1)]
+    return [sum(parts[:k + 1]) + k * tech.TAP_SITES for k in range(count)]
 
 
 def frame(r):
@@ -143,6 +152,10 @@ def compact(rules, w_tail=0.5, l_tail=5.335, tail_segments=3, w_pair=0.5, l_pair
     cell = sk.Stick(name, sites, PORTS)
     width = cell.width
     add_rails(cell)
+
+    # Tie the substrate on the VSS rail where the cell is wider than the space between two tap columns
+    for start in tie_sites(sites):
+        cell.ties.append(rail_tie(r, round(start * tech.SITE_WIDTH, 3), tech.TAP_SITES))
 
     # Put A_N below, against the right edge
     lower = sk.Strip("nmos", snap(width - r.Act_b / 2 - strip_length), NMOS_BOTTOM, w_pair,

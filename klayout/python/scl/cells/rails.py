@@ -1,6 +1,6 @@
 # Row rails
 from .. import tech
-from ..stick import StickError
+from ..stick import StickError, Tie
 
 SUPPLY_WIDTH = 0.62
 BIAS_WIDTH = 0.20
@@ -56,3 +56,18 @@ def tie_size(compiler, r):
 def nearest_track(x):
     pitch = tech.SITE_WIDTH
     return snap(pitch / 2 + round((x - pitch / 2) / pitch) * pitch)
+
+
+def rail_tie(rules, x, sites):
+    """The ptap of a tap of this many sites whose left edge stands at x, centred on the VSS rail"""
+    width = round(sites * tech.SITE_WIDTH, 3)
+
+    # Keep pSD half a pSD space from each side, centred on the VSS rail
+    x0 = snap(rules.pSD_b / 2 + rules.pSD_c1)
+    implant_width = width - 2 * (x0 - rules.pSD_c1)
+    half = max((rules.Cnt_a + 2 * rules.Cnt_c) / 2, rules.pSD_k / implant_width / 2 - rules.pSD_c1)
+    half = snap(half + 0.0049)
+
+    # Centre one contact on each inner site boundary, so that taps of any width agree across a shared rail
+    return Tie("ptap", (snap(x + x0), -half, snap(x + width - x0), half), "VSS", contacts=sites - 1,
+               pitch=tech.SITE_WIDTH)
