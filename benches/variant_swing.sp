@@ -50,6 +50,16 @@ Cltail8_p ltail8_vbp VSS 10p
 Xltail8_high A_hi A_lo ltail8_hy ltail8_hyn VDD VSS ltail8_vbn ltail8_vbp scl_buf_1_ltail8
 Xltail8_low A_lo A_hi ltail8_ly ltail8_lyn VDD VSS ltail8_vbn ltail8_vbp scl_buf_1_ltail8
 
+* scl_buf_1_lpair8
+Vlpair8_sense VDD lpair8_dd 0
+Xlpair8_rep A_hi A_lo lpair8_ry lpair8_ryn lpair8_dd VSS lpair8_vbn lpair8_vbp scl_buf_1_lpair8
+Blpair8_n VSS lpair8_vbn I = 1e-3*({iref} - i(Vlpair8_sense))
+Blpair8_p VSS lpair8_vbp I = 1e-3*(v(lpair8_ryn) - v(VDD) + {vsw})
+Clpair8_n lpair8_vbn VSS 10p
+Clpair8_p lpair8_vbp VSS 10p
+Xlpair8_high A_hi A_lo lpair8_hy lpair8_hyn VDD VSS lpair8_vbn lpair8_vbp scl_buf_1_lpair8
+Xlpair8_low A_lo A_hi lpair8_ly lpair8_lyn VDD VSS lpair8_vbn lpair8_vbp scl_buf_1_lpair8
+
 .control
 set num_threads=1
 op
@@ -67,6 +77,9 @@ let wtail4_swing_ut = (wtail4_high lt wtail4_low) * wtail4_high/u_t + (wtail4_hi
 let ltail8_high = v(ltail8_hy) - v(ltail8_hyn)
 let ltail8_low = v(ltail8_lyn) - v(ltail8_ly)
 let ltail8_swing_ut = (ltail8_high lt ltail8_low) * ltail8_high/u_t + (ltail8_high ge ltail8_low) * ltail8_low/u_t
-print min_swing_ut max_swing_ut wtail4_swing_ut ltail8_swing_ut
+let lpair8_high = v(lpair8_hy) - v(lpair8_hyn)
+let lpair8_low = v(lpair8_lyn) - v(lpair8_ly)
+let lpair8_swing_ut = (lpair8_high lt lpair8_low) * lpair8_high/u_t + (lpair8_high ge lpair8_low) * lpair8_low/u_t
+print min_swing_ut max_swing_ut wtail4_swing_ut ltail8_swing_ut lpair8_swing_ut
 .endc
 .end

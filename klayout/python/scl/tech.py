@@ -9,8 +9,8 @@ ROW_HEIGHT = 6.30
 SITE_WIDTH = 0.48
 
 # Tap columns in sites: their pitch, a tap's width, and the space between two columns
-# The slice stands its scl_tap columns 81 sites apart (SG13G2 SCL cell library architecture, Physical design:
-# tap spacing and slice pitch), so a row cell wider than the space between two columns carries its own tie.
+# The pitch is the widest that keeps every point of N+Activ between two columns within LU.b of a tap, so a row
+# cell wider than the space between two columns carries its own tie.
 TAP_PITCH = 81
 TAP_SITES = 2
 TAP_GAP = TAP_PITCH - TAP_SITES
