@@ -1,11 +1,10 @@
-scl_buf_1 and scl_sfbuf_1 chain of four under the replica bias scl_rbias, path delay at 10 fF
+scl_buf_1 and scl_sfbuf_1 chain of four under the replica bias scl_rbias, path delay against OpenSTA
 .param cload=10f edge=10n ramp=1u settle=120u hold=10u drift_limit=1m
 .csparam edge={edge}
 .csparam cload={cload}
 .csparam settle={settle}
 .csparam hold={hold}
 .csparam drift_limit={drift_limit}
-.csparam input_mid={vdd-vsw/2}
 
 * Power up from zero, then start IREF and IAMP from one generator
 * Every source starts at zero, so that the replica bias must start by itself as on the chip, and settle
@@ -35,6 +34,9 @@ VA_N A_N VDD PULSE(0 {-vsw} {settle} {edge} {edge} {hold-edge} {2*hold})
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
 let tmax = hold/2000
 let tstop = settle + 2*hold
 tran $&tmax $&tstop 0 $&tmax
@@ -65,27 +67,22 @@ if drift > drift_limit
   echo "Error: Y has not settled, it drifts by $&drift V"
 end
 
-* Time both edges between 50% points, after the bias has settled
-let output_mid = (y_high + y_low)/2
-let at_fall = settle + hold/2
-meas tran rise_s trig v(A) val=$&input_mid td=$&at_low_start rise=1 targ v(Y) val=$&output_mid td=$&at_low_start rise=1
-meas tran fall_s trig v(A) val=$&input_mid td=$&at_fall fall=1 targ v(Y) val=$&output_mid td=$&at_fall fall=1
-
-let chain_rise_ns = 1e9*rise_s
-let chain_fall_ns = 1e9*fall_s
 let bias_drift_mv = 1e3*bias_drift
 let drift_mv = 1e3*drift
 let swing_mv = 1e3*(y_high - y_low)
 let vbn_mv = 1e3*vbn
 let vbp_mv = 1e3*vbp
-print chain_rise_ns chain_fall_ns swing_mv vbn_mv vbp_mv bias_drift_mv drift_mv
+print swing_mv vbn_mv vbp_mv bias_drift_mv drift_mv
 
-* Write the delays, the input edge and the load for the post script
+* Write the waves and the edges' times for the post script
+wrdata chain_waves.txt v(A) v(A_N) v(s1) v(s1_n) v(s2) v(s2_n) v(s3) v(s3_n) v(Y) v(Y_N)
 let edge_ns = 1e9*edge
 let cload_ff = 1e15*cload
-echo "chain_rise_ns = $&chain_rise_ns" > chain_delays.txt
-echo "chain_fall_ns = $&chain_fall_ns" >> chain_delays.txt
-echo "edge_ns = $&edge_ns" >> chain_delays.txt
-echo "cload_ff = $&cload_ff" >> chain_delays.txt
+let rise_at_ns = 1e9*settle
+let fall_at_ns = 1e9*(settle + hold)
+echo "edge_ns = $&edge_ns" > chain_setup.txt
+echo "cload_ff = $&cload_ff" >> chain_setup.txt
+echo "rise_at_ns = $&rise_at_ns" >> chain_setup.txt
+echo "fall_at_ns = $&fall_at_ns" >> chain_setup.txt
 .endc
 .end

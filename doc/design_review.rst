@@ -7,7 +7,8 @@ findings of "Design review of the architecture" (the plan's first review and its
 island-junction change), and R13 to R17 those of its review of the repair step. S1 to S5 are the five cases of
 the second review of the plan. W1 to W12 were found while the library moved to its own netlist with island
 junctions, W13 when a review placed the PCells away from their defaults, W14 to W18 while scl_sfbuf_1, scl_tie
-and scl_rbias were built, W19 to W22 while scl_rbias's VBN loop was repaired, and W23 in the review of that repair.
+and scl_rbias were built, W19 to W22 while scl_rbias's VBN loop was repaired, W23 in the review of that repair,
+and W24 to W29 while the Liberty was made to add up along a chain.
 
 The first review gave R1 to R7 no severity, and the second review gave its cases none. Their severity here
 is the project's own rating: high where a signed-off figure or a planted fault would be wrong, medium where
@@ -105,9 +106,13 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - Input thresholds moved to the outputs' crossing share would not measure from the crossing, and one
        Liberty file cannot hold the shares of both buffer types.
      - high
-     - Not built yet. Only the output thresholds move, and cells whose shares differ get Liberty files of
-       their own.
-     - The issue "Timing that adds up along a chain" (row chain_sta_error, on the pending list).
+     - Only the output thresholds move, to the share at which the outputs cross at the middle of the tables;
+       the inputs stay at 50%. The buffer types were first given Liberty files of their own, which OpenSTA
+       cannot chain (W26), so both share one file per corner and one share, the mean of the two, each about
+       1% of the swing off its own. The README's section "Liberty" states the shares and their spread.
+     - Rows chain_sta_error, buf_chain_sta_error and sfbuf_chain_sta_error in the whole run, and the brackets
+       (chain_sta_bracket and sfbuf_chain_sta_bracket on the pending list, W29). tests/test_characterize.py
+       reads the crossing share again by hand from one run's waves.
    * - R14
      - scl_rbias's row breaks the tap columns, and its own ties can hide the tap fault in a small slice.
      - high
@@ -254,8 +259,8 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - medium
      - Stated ranges for every parameter, with the parameter and range named in each refusal; folding into
        parallel fingers and chains, with the same chains in the schematic; a spread floorplan where the
-       compact one cannot hold a sizing; LU.a and LU.b held inside wide cells; M1.e measured as the kit's
-       deck does.
+       compact one cannot hold a sizing; LU.a and LU.b held inside wide cells of the spread floorplan (W25
+       covers the compact one); M1.e measured as the kit's deck does.
      - tests/test_ranges.py (41 grid points through the compiler's checks) and
        signoff/sg13g2_scl_variants.toml (the kit's DRC and LVS and a swing row on the extreme sizings),
        both in the CI run of commit a35084a.
@@ -341,3 +346,57 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
        1% of V_SW on both rails (`signoff sim` at tt and ss, commit e4f333c) met every settling row: 369 to 401
        us, 37.6 to 37.8 us and 3.7 to 4.2 us at 1, 10 and 100 nA, and 0.004 to 0.025 of the hold after power-up.
      - Rows rbias_settle_* and rbias_startup_settle in the whole run; the tighter band in that scratch run only.
+   * - W24
+     - OpenSTA's path delay through five scl_buf_1 under the ideal fixture ran 9 to 16% over the simulated chain
+       on its longest paths and 9 to 16% under it on its shortest, because every arc ran from 50% of one pin to
+       50% of another while a stage switches where its inputs cross and its outputs cross above the middle.
+     - high
+     - Output thresholds at the outputs' crossing share (R13), and the driver waveform of W27. The longest path
+       now lies within 5% of the chain, crossing to crossing.
+     - Rows buf_chain_sta_error and buf_chain_sta_bracket in the whole run (bench scl_buf_1_chain_sta).
+   * - W25
+     - A review placement of scl_buf_1 at l_pair = 8 um (compact floorplan, 84 sites, between two scl_tap)
+       left a point of N+Activ 20.645 um from the nearest tie. The kit's deck judges LU.b on whole pieces of
+       N+Activ and passed it, so W13's "LU.b held inside wide cells" was true of the spread floorplan only.
+     - high
+     - A row cell of either floorplan wider than the space between two tap columns (79 sites) carries its own
+       pSD tie on its VSS rail, drawn as scl_tap draws its own. The review's case now lies 10.62 um from a tie.
+       The default cells are unchanged.
+     - tests/test_wide_tie.py (a sizing of 79 sites without a tie and one of 80 with one, and the project's
+       own pointwise LU.b measurement between two taps, with its own cases just past 20 um), and the variant
+       scl_buf_1_lpair8 through the kit's DRC and LVS in signoff/sg13g2_scl_variants.toml.
+   * - W26
+     - With scl_buf_1 and scl_sfbuf_1 in Liberty files of their own, OpenSTA shifted every arrival where a
+       driver of one file met a load of the other, by the slew times the difference between the load's input
+       threshold and the driver's output threshold over the slew span, and at each port through the first file
+       read. OpenSTA's longest path through a mixed chain came out 14.2% to 18.3% over the simulation at tt in
+       scratch runs.
+     - high
+     - One Liberty file per corner holds every cell, so no arrival is converted inside the library.
+     - Row chain_sta_error in the whole run. tests/test_liberty.py refuses cells whose thresholds differ.
+   * - W27
+     - Inside a chain A and A_N arrive with unequal slews (about 300 and 430 ns at tt) and shapes that start
+       fast and end slowly. Tables made with straight ramps, looked up at either pin's own slew, missed a
+       stage's delay by up to 10%, and OpenSTA's longest path ran up to 5% under a chain.
+     - medium
+     - The characteriser and signoff drive the inputs with the mean output edge of a stage inside a chain of
+       scl_buf_1 (``[models] waveform``, written by benches/driver_waveform.py). The slew thresholds stay at 20%
+       and 80%; thresholds of 50% and 80%, which give both pins of a pair equal slews, widened the bracket in a
+       scratch run.
+     - Rows buf_chain_stage_error and sfbuf_chain_stage_error (on the pending list at 6.7% and 9.6%) and the
+       arcs check, which drives the same waveform, in the whole run and the range run.
+   * - W28
+     - The crossing share of scl_sfbuf_1 grows with its load (53.0% to 76.3% over its tables at tt), since its
+       falling output is slewed by the sink current, so one threshold cannot describe it at large loads.
+     - medium
+     - None beyond stating the spread in the Liberty header and the README. The share is taken at the middle
+       of the tables, and a chain's stages work near it.
+     - The Liberty header and the README's section "Liberty".
+   * - W29
+     - A stage after scl_sfbuf_1 takes its inputs at the follower's shifted levels, where it runs 3 to 5% slower
+       than its tables, which drive every input at the library's levels, VDD − V_SW to VDD. With scl_sfbuf_1
+       above the one output threshold as well, OpenSTA's longest path runs up to 2.3% under a chain that holds
+       scl_sfbuf_1.
+     - medium
+     - None yet: a Liberty pin has one set of levels. The longest path stays within 5%.
+     - Rows chain_sta_bracket and sfbuf_chain_sta_bracket, on the pending list.

@@ -429,8 +429,9 @@ def test_measure_edge_of_an_ideal_buffer(tmp_path):
     _, corners, (buffer, _) = load_cells()
     run = ch.Run(buffer, corners[0], 100e-9, 10e-15, tmp_path, "/nokit")
     low, high = buffer.logic["states"]
-    result = ch.measure_edge(run, synthetic_waves(run, low, high), low, high)
+    result = ch.measure_edge(run, synthetic_waves(run, low, high), low, high, 0.5)
     rise, fall = result["arcs"]["Y", "A"], result["arcs"]["Y_N", "A"]
+    assert result["crossing_share"] == pytest.approx({"Y": 0.5, "Y_N": 0.5})
     assert (rise["sense"], rise["edge"], fall["sense"], fall["edge"]) == ("positive_unate", "rise", "negative_unate", "fall")
     assert rise["delay"] == pytest.approx(50e-9, rel=1e-3)
     assert result["arcs"]["Y", "A_N"]["sense"] == "negative_unate"
@@ -445,9 +446,9 @@ def test_measure_edge_refuses_an_output_short_of_its_level(tmp_path):
     run = ch.Run(buffer, corners[0], 100e-9, 10e-15, tmp_path, "/nokit")
     low, high = buffer.logic["states"]
     lowest_one = 1.2 - 0.1 * 0.154
-    ch.measure_edge(run, synthetic_waves(run, low, high, output_end=lowest_one + 1e-6), low, high)
+    ch.measure_edge(run, synthetic_waves(run, low, high, output_end=lowest_one + 1e-6), low, high, 0.5)
     with pytest.raises(MeasurementError, match="settles at"):
-        ch.measure_edge(run, synthetic_waves(run, low, high, output_end=lowest_one - 1e-6), low, high)
+        ch.measure_edge(run, synthetic_waves(run, low, high, output_end=lowest_one - 1e-6), low, high, 0.5)
 
 
 def test_measure_edge_refuses_a_truncated_run(tmp_path):
@@ -456,7 +457,142 @@ def test_measure_edge_refuses_a_truncated_run(tmp_path):
     low, high = buffer.logic["states"]
     waves = {name: values[:-100] for name, values in synthetic_waves(run, low, high).items()}
     with pytest.raises(MeasurementError, match="ends at"):
-        ch.measure_edge(run, waves, low, high)
+        ch.measure_edge(run, waves, low, high, 0.5)
+
+
+# Crossing of a differential pair
+
+def skewed_pair(delay_share):
+    """Y rising over 0..1 s from 1.0 to 1.2 V, and Y_N falling over the same ramp delayed by a share of it"""
+    time = np.linspace(-1.0, 3.0, 4001)
+    rising = np.interp(time, [0.0, 1.0], [1.0, 1.2])
+    falling = np.interp(time, [delay_share, 1.0 + delay_share], [1.2, 1.0])
+    return time, rising, falling
+
+
+@pytest.mark.parametrize("delay_share, share", [(0.0, 0.5), (0.2, 0.6), (-0.2, 0.4)])
+def test_pair_share_of_skewed_ramps(delay_share, share):
+    print(f"pair share with the falling pin {delay_share} of a ramp late")
+    time, rising, falling = skewed_pair(delay_share)
+    assert ch.pair_share(time, rising, falling, 1.0, 1.2) == pytest.approx(share, abs=1e-6)
+    assert ch.pair_share(time, falling, rising, 1.2, 1.0) == pytest.approx(share, abs=1e-6)
+
+
+def test_pair_share_refuses_pins_that_never_cross_and_a_flat_swing():
+    time, rising, _ = skewed_pair(0.0)
+    with pytest.raises(MeasurementError, match="never rises"):
+        ch.pair_share(time, rising, rising - 0.01, 1.0, 1.2)
+    with pytest.raises(MeasurementError, match="no height"):
+        ch.pair_share(time, rising, rising[::-1], 1.1, 1.1)
+    with pytest.raises(MeasurementError, match="not a finite"):
+        ch.pair_share(time, rising, np.full_like(time, np.nan), 1.0, 1.2)
+
+
+def test_output_threshold_at_the_crossing_ends_each_arc_there(tmp_path):
+    _, corners, (buffer, _) = load_cells()
+    run = ch.Run(buffer, corners[0], 100e-9, 10e-15, tmp_path, "/nokit")
+    low, high = buffer.logic["states"]
+    waves = synthetic_waves(run, low, high)
+
+    # Delay Y_N by a fifth of the ramp, so that the pair crosses at 60% of the swing
+    lead, _ = run.window()
+    time, ramp_end = waves["time"], lead + run.ramp()
+    waves["v(y_n)"] = np.interp(time, [lead + 50e-9 + 0.2 * run.ramp(), ramp_end + 50e-9 + 0.2 * run.ramp()], [1.1995, 1.048])
+    found = ch.measure_edge(run, waves, low, high, 0.6)
+    print(f"crossing shares {found['crossing_share']}")
+    assert found["crossing_share"] == pytest.approx({"Y": 0.6, "Y_N": 0.6}, abs=1e-4)
+    crossed = ch.crossing(time, waves["v(y)"] - waves["v(y_n)"], 0.0, True, lead)
+    started = ch.crossing(time, waves["v(a)"] - waves["v(a_n)"], 0.0, True, lead)
+    for pin in ("Y", "Y_N"):
+        assert found["arcs"][pin, "A"]["delay"] == pytest.approx(crossed - started, rel=1e-4)
+
+    # Measure at the middle instead, which misses the crossing on both pins in opposite senses
+    middle = ch.measure_edge(run, waves, low, high, 0.5)
+    assert middle["arcs"]["Y", "A"]["delay"] < crossed - started < middle["arcs"]["Y_N", "A"]["delay"]
+
+
+@pytest.mark.parametrize("share", [0, 1, 1.0001, -0.1, True, "0.5", None])
+def test_output_threshold_outside_the_swing_is_refused(tmp_path, share):
+    _, corners, (buffer, _) = load_cells()
+    run = ch.Run(buffer, corners[0], 100e-9, 10e-15, tmp_path, "/nokit")
+    low, high = buffer.logic["states"]
+    with pytest.raises(MeasurementError, match="output threshold"):
+        ch.measure_edge(run, synthetic_waves(run, low, high), low, high, share)
+
+
+def crossing_result(*shares):
+    """A measured run's crossing shares, two for each change"""
+    return {"up": {"crossing_share": {"Y": shares[0], "Y_N": shares[1]}},
+            "down": {"crossing_share": {"Y": shares[2], "Y_N": shares[3]}}}
+
+
+def test_corner_share_is_the_mean_of_the_cells_at_the_middle(tmp_path):
+    _, corners, (buffer, _) = load_cells()
+    other = ch.Cell(**{**buffer.__dict__, "name": "scl_other"})
+    slews, loads = {"tt": (10.0, 300.0, 4000.0)}, (1.0, 10.0, 100.0)
+    runs, results = [], []
+    for cell, middle in ((buffer, 0.54), (other, 0.58)):
+        for slew in slews["tt"]:
+            for load in loads:
+                runs.append(ch.Run(cell, corners[0], slew * 1e-9, load * 1e-15, tmp_path, "/nokit"))
+                share = middle if (slew, load) == (300.0, 10.0) else 0.9
+                results.append(crossing_result(share - 0.01, share - 0.01, share + 0.01, share + 0.01))
+    print("two cells crossing at 54% and 58% at the middle")
+    assert ch.corner_shares(runs, results, slews, loads) == {"tt": pytest.approx(0.56)}
+    assert ch.corner_shares(runs[::-1], results[::-1], slews, loads) == {"tt": pytest.approx(0.56)}
+
+    # Round to the share step
+    results = [crossing_result(0.54321, 0.54321, 0.54321, 0.54321) for _ in runs]
+    assert ch.corner_shares(runs[:9], results[:9], slews, loads) == {"tt": 0.543}
+
+
+def test_corner_share_without_a_middle_run_is_refused(tmp_path):
+    _, corners, (buffer, _) = load_cells()
+    runs = [ch.Run(buffer, corners[0], slew * 1e-9, 10e-15, tmp_path, "/nokit") for slew in (10.0, 4000.0)]
+    with pytest.raises(CharacterisationError, match="no run at the middle"):
+        ch.corner_shares(runs, [crossing_result(0.5, 0.5, 0.5, 0.5)] * 2, {"tt": (10.0, 300.0, 4000.0)}, (10.0,))
+    with pytest.raises(MeasurementError, match="no differential output pair"):
+        ch.pair_shares({"up": {"crossing_share": {}}, "down": {"crossing_share": {}}})
+
+
+# Driver waveform
+
+def test_straight_ramp_spans_the_slew_between_its_thresholds(tmp_path):
+    _, corners, (buffer, _) = load_cells()
+    run = ch.Run(buffer, corners[0], 300e-9, 10e-15, tmp_path, "/nokit")
+    assert run.ramp() == pytest.approx(500e-9)
+    assert run.scale() == pytest.approx(500e-9)
+
+
+def test_shaped_waveform_keeps_the_slew_between_its_thresholds(tmp_path):
+    _, corners, (buffer, _) = load_cells()
+    waveform = ch.driver_waveform([[0, 0], [1, 0.2], [2, 0.8], [4, 1]])
+    run = ch.Run(buffer, corners[0], 300e-9, 10e-15, tmp_path, "/nokit", waveform=waveform)
+    print(f"waveform {waveform}: scale {run.scale():.4g} s, edge {run.ramp():.4g} s")
+    assert run.scale() == pytest.approx(300e-9)
+    assert run.ramp() == pytest.approx(1200e-9)
+    low, high = buffer.logic["states"]
+    points = [float(word) for word in run.sources(low, high)["A"].split()]
+    lead, _ = run.window()
+    pairs = list(zip(points[0::2], points[1::2]))
+    assert pairs[2] == pytest.approx((lead + 300e-9, 1.046 + 0.2 * 0.154))
+    assert pairs[3] == pytest.approx((lead + 600e-9, 1.046 + 0.8 * 0.154))
+    assert ch.waveform_time(waveform, 0.5) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([[0, 0]], "two or more"),
+    ([[0, 0], ["x", 1]], "not a list"),
+    ([[0, 0], [1, float("nan")]], "two or more finite"),
+    ([[0, 0.1], [1, 1]], "start at"),
+    ([[0, 0], [1, 0.9]], "end at share 1"),
+    ([[0, 0], [1, 0.5], [1, 0.7], [2, 1]], "both rise"),
+    ([[0, 0], [1, 0.5], [2, 0.4], [3, 1]], "both rise"),
+    (None, "not a list"),
+])
+def test_garbled_driver_waveforms_are_refused(points, message):
+    with pytest.raises(CharacterisationError, match=message):
+        ch.driver_waveform(points)
 
 
 def test_tables_refuse_a_missing_run():
@@ -499,6 +635,49 @@ def test_small_characterisation_writes_records(tmp_path, monkeypatch):
     assert (tmp_path / "tt" / "scl_buf_1" / "s1_l1" / ".spiceinit").is_file()
     tap = json.loads((tmp_path / "tt" / "scl_tap.json").read_text())
     assert "arcs" not in tap and tap["bias"] == {"VBN": "open", "VBP": "open"}
+    check_crossing_by_hand(tmp_path / "tt" / "scl_buf_1" / "s1_l1", record)
+
+
+def hand_table(path):
+    """{column: values} of a wrdata file, read with NumPy alone"""
+    names = path.read_text().splitlines()[0].split()
+    values = np.loadtxt(path, skiprows=1)
+    return {name.lower(): values[:, k] for k, name in enumerate(names)}
+
+
+def hand_crossing(time, values, level):
+    """First time at which values pass level, by linear reading between the two samples around it"""
+    above = values >= level
+    k = int(np.flatnonzero(above[1:] != above[:-1])[0])
+    return time[k] + (level - values[k]) / (values[k + 1] - values[k]) * (time[k + 1] - time[k])
+
+
+def check_crossing_by_hand(folder, record):
+    """Read the middle run's waves again: where Y meets Y_N, and where each arc ends"""
+    shares, threshold = [], record["thresholds"]["output"]
+    for change, key in (("up", "cell_rise"), ("down", "cell_fall")):
+        table = hand_table(folder / f"{change}.txt")
+        time = table["time"]
+        start = hand_crossing(time, table["v(a)"] - table["v(a_n)"], 0.0)
+        meet = hand_crossing(time, table["v(y)"] - table["v(y_n)"], 0.0)
+        for pin in ("y", "y_n"):
+            first, last = table[f"v({pin})"][0], table[f"v({pin})"][-1]
+            low, high = min(first, last), max(first, last)
+            shares.append((np.interp(meet, time, table[f"v({pin})"]) - low) / (high - low))
+
+        # End the arc to Y where Y passes the file's threshold, on its own edge
+        y = table["v(y)"]
+        low, high = min(y[0], y[-1]), max(y[0], y[-1])
+        ends = hand_crossing(time, y, low + threshold * (high - low))
+        arc = {(arc["related_pin"], arc["pin"]): arc for arc in record["arcs"]}["A", "Y"]
+        print(f"{change}: inputs cross at {start * 1e9:.2f} ns, outputs at {meet * 1e9:.2f} ns, Y passes "
+              f"{threshold:.1%} at {ends * 1e9:.2f} ns, and the table gives {arc[key][1][1]:.2f} ns")
+        assert arc[key][1][1] == pytest.approx((ends - start) * 1e9, abs=0.01)
+        assert abs(ends - meet) < 0.03 * (meet - start)
+    print(f"crossing shares by hand {[round(share, 4) for share in shares]}, record {record['crossing_share']}")
+    assert record["crossing_share"]["middle"] == pytest.approx(sum(shares) / 4, abs=5e-4)
+    assert threshold == pytest.approx(round(sum(shares) / 4, 3), abs=1.5e-3)
+    assert all(abs(share - threshold) < 0.02 for share in shares)
 
 
 def test_command_fails_with_a_message_when_a_netlist_is_missing(tmp_path, capsys, monkeypatch):
@@ -535,19 +714,18 @@ def range_config(tmp_path, limits):
     return path
 
 
-def ideal_simulation(run):
-    """Measurements of the ideal buffer's synthetic waves in place of ngspice"""
+def ideal_waves(run):
+    """The ideal buffer's synthetic waves in place of an ngspice run"""
     low, high = run.cell.logic["states"]
-    return {"slew_ns": run.slew * 1e9, "load_ff": run.load * 1e15,
-            "up": ch.measure_edge(run, synthetic_waves(run, low, high), low, high),
-            "down": ch.measure_edge(run, synthetic_waves(run, high, low), high, low)}
+    return {"up": synthetic_waves(run, low, high), "down": synthetic_waves(run, high, low)}
 
 
 def test_each_corner_is_characterised_on_its_own_slew_index(tmp_path, monkeypatch):
     root = kit_root()
     print("characterising the ideal buffer at 10 nA and 1 nA on a 2 by 2 grid")
     path = range_config(tmp_path, RANGE_LIMITS)
-    monkeypatch.setattr(ch, "simulate", ideal_simulation)
+    monkeypatch.setattr(ch, "simulate", lambda run: run)
+    monkeypatch.setattr(ch, "waves_of", ideal_waves)
     monkeypatch.chdir(tmp_path)
     ch.characterise(path, CASES / "netlists", tmp_path / "out", 1, root, slews=(10.0, 300.0), loads=(1.0, 10.0))
     for corner, index in (("tt", [10.0, 300.0]), ("tt_1na", [100.0, 3000.0])):

@@ -49,6 +49,36 @@ def test_both_corners_are_written_with_their_header(tmp_path):
     assert "library (sg13g2_scl_ss_1p08V_125C)" in texts["sg13g2_scl_ss.lib"]
 
 
+def test_output_thresholds_stand_at_the_crossing_share(tmp_path):
+    text = written(tmp_path)["sg13g2_scl_tt.lib"]
+    library = parse_liberty(text)
+    print("thresholds", {key: value for key, value in library.attributes.items() if "threshold" in key})
+    assert library.attributes["output_threshold_pct_rise"] == library.attributes["output_threshold_pct_fall"] == "55"
+    assert library.attributes["input_threshold_pct_rise"] == library.attributes["input_threshold_pct_fall"] == "50"
+    assert "scl_buf_1: 55.2% at 300 ns and 10 fF, 53.1% to 61.8% over the tables." in text
+    assert "Inputs are driven by straight ramps" in text and "Driver waveform" not in text
+
+
+def test_a_shaped_driver_waveform_is_written_in_the_header(tmp_path):
+    folder = copy_records(tmp_path)
+    shape = [[0, 0], [0.5, 0.2], [1.5, 0.8], [3, 1]]
+    for corner in ("tt", "ss"):
+        edit_record(folder, corner, "scl_buf_1", lambda record: record.__setitem__("waveform", shape))
+    text = written(tmp_path, folder)["sg13g2_scl_tt.lib"]
+    assert "driven between their levels by the driver waveform below" in text
+    assert "   0 0, 0.5 0.2, 1.5 0.8, 3 1\n" in text
+
+
+def test_cells_that_differ_in_their_thresholds_raise(tmp_path):
+    folder = copy_records(tmp_path)
+    other = json.loads((folder / "tt" / "scl_buf_1.json").read_text()) | {"cell": "scl_other"}
+    other["thresholds"] = other["thresholds"] | {"output": 0.57}
+    (folder / "tt" / "scl_other.json").write_text(json.dumps(other))
+    (folder / "ss" / "scl_other.json").write_text((folder / "ss" / "scl_buf_1.json").read_text().replace('"scl_buf_1"', '"scl_other"'))
+    with pytest.raises(LibertyError, match="differ in their thresholds"):
+        written(tmp_path, folder, given_sizes={"scl_other": (1.0, 6.3)})
+
+
 def test_cells_pins_and_tables_read_back(tmp_path):
     library = parse_liberty(written(tmp_path)["sg13g2_scl_tt.lib"])
     assert library.attributes["nom_voltage"] == "1.2" and library.attributes["nom_temperature"] == "25"
@@ -146,6 +176,14 @@ def test_index_just_past_its_limits():
     (lambda record: record.__setitem__("slew_index_ns", [300.0, 100.0]), "slew index"),
     (lambda record: record.__setitem__("generator", "someone"), "not written by scl.characterize"),
     (lambda record: record.pop("netlist"), "has no netlist"),
+    (lambda record: record.pop("crossing_share"), "no crossing_share"),
+    (lambda record: record["crossing_share"].pop("least"), "crossing_share least"),
+    (lambda record: record["crossing_share"].__setitem__("least", 0.56), "not ordered"),
+    (lambda record: record["crossing_share"].__setitem__("greatest", 1.0), "not ordered"),
+    (lambda record: record["thresholds"].__setitem__("output", 1.0), "output threshold 1.0"),
+    (lambda record: record.__setitem__("waveform", [[0, 0], [1, 0.5]]), "end at share 1"),
+    (lambda record: record.__setitem__("waveform", [[0, 0], [2, 0.5], [1, 1]]), "both rise"),
+    (lambda record: record.__setitem__("waveform", "a ramp"), "not a list"),
 ])
 def test_garbled_records_raise(tmp_path, change, message):
     folder = copy_records(tmp_path)

@@ -21,10 +21,10 @@ module scl_buf_1 (
     assign Y = A;
     assign Y_N = ~A;
     specify
-        (A => Y) = (226384, 282729);
-        (A_N => Y) = (226384, 282729);
-        (A => Y_N) = (233541, 291043);
-        (A_N => Y_N) = (233541, 291043);
+        (A => Y) = (268676, 253533);
+        (A_N => Y) = (268676, 253533);
+        (A => Y_N) = (276176, 259910);
+        (A_N => Y_N) = (276176, 259910);
     endspecify
 endmodule
 `endcelldefine

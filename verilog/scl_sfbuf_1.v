@@ -21,10 +21,10 @@ module scl_sfbuf_1 (
     assign Y = A;
     assign Y_N = ~A;
     specify
-        (A => Y) = (161424, 220598);
-        (A_N => Y) = (161424, 220598);
-        (A => Y_N) = (171176, 230259);
-        (A_N => Y_N) = (171176, 230259);
+        (A => Y) = (188984, 200461);
+        (A_N => Y) = (188984, 200461);
+        (A => Y_N) = (199729, 209117);
+        (A_N => Y_N) = (199729, 209117);
     endspecify
 endmodule
 `endcelldefine

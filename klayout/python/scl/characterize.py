@@ -22,8 +22,14 @@ GENERATOR = "scl.characterize"
 KIT = "ihp-sg13g2"
 SLEWS_NS = (10.0, 20.0, 50.0, 100.0, 200.0, 300.0, 500.0, 1000.0, 2000.0, 4000.0)
 LOADS_FF = (1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0)
-THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
+THRESHOLDS = {"input": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
 NGSPICE_SECONDS = 600
+
+# Put the outputs' thresholds of a corner's Liberty at the share of the swing at which the differential
+# outputs cross at the middle of the tables, the mean over the logic cells, rounded to SHARE_STEP. All cells
+# share one file, since OpenSTA shifts an arrival by the difference of thresholds wherever a driver and its
+# load come from different Liberty files.
+SHARE_STEP = 0.001
 
 # Size each run from the time constant swing * (load + own load) / iref, and let it settle for
 # SETTLE_TAUS of them after the input ramp. The own load is the netlist's capacitors on the output
@@ -50,10 +56,12 @@ LOGIC = {
     "scl_buf_1": {
         "states": ({"A": 0, "A_N": 1}, {"A": 1, "A_N": 0}),
         "functions": {"Y": "A", "Y_N": "!A"},
+        "pairs": (("Y", "Y_N"),),
     },
     "scl_sfbuf_1": {
         "states": ({"A": 0, "A_N": 1}, {"A": 1, "A_N": 0}),
         "functions": {"Y": "A", "Y_N": "!A"},
+        "pairs": (("Y", "Y_N"),),
     },
 }
 
@@ -156,6 +164,17 @@ def charge(time, amperes, standing):
     """Charge delivered over a whole run beyond a standing current"""
     time, amperes = _checked(time, amperes)
     return integral(time, amperes - standing, time[0], time[-1])
+
+
+def pair_share(time, volts, other, first, last, start=None):
+    """Share of a pin's swing, from its settled start to its end, at which it crosses its complement"""
+    time, volts = _checked(time, volts)
+    _, other = _checked(time, other)
+    if first == last:
+        raise MeasurementError(f"a swing from {first:.6g} V to {last:.6g} V has no height")
+    when = crossing(time, volts - other, 0.0, last > first, start)
+    level = float(np.interp(when, time, volts))
+    return (level - min(first, last)) / abs(last - first)
 
 
 def greatest(values):
@@ -520,6 +539,32 @@ def node(port):
     return re.sub(r"\W", "_", port.lower())
 
 
+STRAIGHT = ((0.0, 0.0), (1.0, 1.0))
+
+
+def driver_waveform(points):
+    """An input edge as ((time, share), ...) from [models] waveform, refused unless it rises from 0 to 1"""
+    try:
+        found = tuple((float(time), float(share)) for time, share in points)
+    except (TypeError, ValueError):
+        raise CharacterisationError(f"the driver waveform {points!r} is not a list of [time, share] pairs") from None
+    if len(found) < 2 or not all(math.isfinite(value) for pair in found for value in pair):
+        raise CharacterisationError(f"the driver waveform {points!r} needs two or more finite [time, share] pairs")
+    if found[0] != (0.0, 0.0) or found[-1][1] != 1.0:
+        raise CharacterisationError("the driver waveform must start at [0, 0] and end at share 1")
+    if any(later[0] <= earlier[0] or later[1] <= earlier[1] for earlier, later in zip(found, found[1:])):
+        raise CharacterisationError("the driver waveform's times and shares must both rise from point to point")
+    return found
+
+
+def waveform_time(waveform, share):
+    """Time at which a driver waveform reaches a share of its swing"""
+    for (t0, w0), (t1, w1) in zip(waveform, waveform[1:]):
+        if w0 <= share <= w1:
+            return t0 + (share - w0) / (w1 - w0) * (t1 - t0)
+    raise CharacterisationError(f"the driver waveform never reaches {share}")
+
+
 @dataclass
 class Run:
     cell: Cell
@@ -529,10 +574,16 @@ class Run:
     folder: Path
     pdk_root: str
     options: str = ""
+    waveform: tuple = STRAIGHT
+
+    def scale(self):
+        """Time per unit of the driver waveform, so that its slew thresholds lie the slew apart"""
+        span = waveform_time(self.waveform, THRESHOLDS["slew_upper"]) - waveform_time(self.waveform, THRESHOLDS["slew_lower"])
+        return self.slew / span
 
     def ramp(self):
-        """Duration of a straight input ramp whose slew thresholds lie the slew apart"""
-        return self.slew / (THRESHOLDS["slew_upper"] - THRESHOLDS["slew_lower"])
+        """Duration of the input edge"""
+        return self.waveform[-1][0] * self.scale()
 
     def window(self):
         """(time at which the input ramps start, end of the run)"""
@@ -550,7 +601,8 @@ class Run:
         for pin in self.cell.inputs():
             low, high = self.cell.level_pair(pin, self.corner)
             first, last = (high if state[pin] else low for state in (start, end))
-            points = [(0, first), (lead, first), (lead + self.ramp(), last), (2 * stop, last)]
+            edge = [(lead + time * self.scale(), first + share * (last - first)) for time, share in self.waveform]
+            points = [(0, first), *edge, (2 * stop, last)]
             found[pin] = " ".join(f"{when:.12g} {volts:.9g}" for when, volts in points)
         return found
 
@@ -637,16 +689,19 @@ def read_waves(path, probes):
     return {name: table[:, at] for at, name in enumerate(wanted)}
 
 
-def measure_edge(run, waves, start, end):
-    """Delays, transitions, levels, energy and charges of one change from state start to state end"""
+def measure_edge(run, waves, start, end, output_share):
+    """Delays, transitions, levels, energy and charges of one change from state start to state end, with the
+    output thresholds at the given share of each output's swing"""
     cell, corner = run.cell, run.corner
+    if isinstance(output_share, bool) or not isinstance(output_share, (int, float)) or not 0 < output_share < 1:
+        raise MeasurementError(f"the output threshold {output_share!r} is not a share between 0 and 1")
     time = waves["time"]
     lead, stop = run.window()
     if abs(time[-1] - stop) > 1e-6 * stop:
         raise MeasurementError(f"the run ends at {time[-1]:.6g} s instead of {stop:.6g} s")
     stop = float(time[-1])
     quiet = lead + run.ramp()
-    result = {"arcs": {}, "levels": {}, "energy": {}, "charge": {}, "standing": {}}
+    result = {"arcs": {}, "levels": {}, "energy": {}, "charge": {}, "standing": {}, "crossing_share": {}}
 
     # Place each input's threshold at a share of its driven levels
     thresholds = {}
@@ -671,7 +726,7 @@ def measure_edge(run, waves, start, end):
         switching.append(pin)
         rising = after > before
         low, high = min(first, last), max(first, last)
-        middle = low + THRESHOLDS["output"] * (high - low)
+        middle = low + output_share * (high - low)
         slew = transition(time, volts, low, high, rising, THRESHOLDS["slew_lower"], THRESHOLDS["slew_upper"], lead)
         for related, (level, related_rising) in thresholds.items():
             sense = "positive_unate" if related_rising == rising else "negative_unate"
@@ -679,6 +734,8 @@ def measure_edge(run, waves, start, end):
             result["arcs"][pin, related] = {"sense": sense, "edge": "rise" if rising else "fall", "delay": took, "transition": slew}
     if not switching:
         raise MeasurementError(f"{cell.name}: no output switches from {state_name(start)} to {state_name(end)}")
+
+    result["crossing_share"] = edge_crossings(run, waves, start, end)
 
     # Take the standing currents over the last quarter of the settling time
     tail = (stop - 0.25 * (stop - quiet), stop)
@@ -700,20 +757,90 @@ def measure_edge(run, waves, start, end):
     return result
 
 
-def simulate(run):
-    """Measurements of one run: both changes of state at one slew and load"""
-    run_ngspice(run.folder, run.deck(), ["up.txt", "down.txt"], run.pdk_root)
+def waves_of(run):
+    """{change: waves} of a finished run"""
+    return {change: read_waves(run.folder / f"{change}.txt", run.probes()) for change in ("up", "down")}
+
+
+def edge_crossings(run, waves, start, end):
+    """{pin: share of its swing} at which each switching differential pair crosses in one change"""
+    cell = run.cell
+    time = waves["time"]
+    lead, stop = run.window()
+    quiet = lead + run.ramp()
+    functions = dict(cell.functions())
+    found = {}
+    for pair in cell.logic.get("pairs", ()):
+        if any(logic_value(functions[pin], start) == logic_value(functions[pin], end) for pin in pair):
+            continue
+        for pin, other in (pair, pair[::-1]):
+            volts = waves[f"v({node(pin)})"]
+            first, last = swing(time, volts, quiet + 0.75 * (stop - quiet))
+            found[pin] = pair_share(time, volts, waves[f"v({node(other)})"], first, last, lead)
+    return found
+
+
+def crossings(run):
+    """Crossing shares of a finished run, of each pin of each pair and both changes"""
     low, high = run.cell.logic["states"]
-    return {"slew_ns": run.slew * 1e9, "load_ff": run.load * 1e15,
-            "up": measure_edge(run, read_waves(run.folder / "up.txt", run.probes()), low, high),
-            "down": measure_edge(run, read_waves(run.folder / "down.txt", run.probes()), high, low)}
+    waves = waves_of(run)
+    return {"up": {"crossing_share": edge_crossings(run, waves["up"], low, high)},
+            "down": {"crossing_share": edge_crossings(run, waves["down"], high, low)}}
+
+
+def simulate(run):
+    """Run one deck: both changes of state at one slew and load"""
+    run_ngspice(run.folder, run.deck(), ["up.txt", "down.txt"], run.pdk_root)
+    return run
+
+
+def measure(run, output_share):
+    """Measurements of one finished run, with the output thresholds at the given share"""
+    low, high = run.cell.logic["states"]
+    waves = waves_of(run)
+    return {"slew_ns": run.slew * 1e9, "load_ff": run.load * 1e15, "output_share": output_share,
+            "up": measure_edge(run, waves["up"], low, high, output_share),
+            "down": measure_edge(run, waves["down"], high, low, output_share)}
+
+
+def pair_shares(result):
+    """Every crossing share of one measured run, of each pin and both changes"""
+    shares = [share for change in ("up", "down") for share in result[change]["crossing_share"].values()]
+    if not shares:
+        raise MeasurementError("the run has no differential output pair")
+    return shares
 
 
 def _simulate_reporting(run):
     try:
-        return simulate(run), None
+        simulate(run)
+        return crossings(run), None
     except CharacterisationError as error:
         return None, f"{run.folder}: {error}"
+
+
+def _measure_reporting(job):
+    run, output_share = job
+    try:
+        return measure(run, output_share), None
+    except CharacterisationError as error:
+        return None, f"{run.folder}: {error}"
+
+
+def corner_shares(runs, results, slews, loads):
+    """{corner: share} from the crossing shares at the middle of each logic cell's tables"""
+    middles = {}
+    for run, result in zip(runs, results):
+        grid = slews[run.corner.name]
+        if (math.isclose(run.slew * 1e9, grid[len(grid) // 2], rel_tol=1e-9)
+                and math.isclose(run.load * 1e15, loads[len(loads) // 2], rel_tol=1e-9)):
+            shares = pair_shares(result)
+            middles.setdefault(run.corner.name, {})[run.cell.name] = sum(shares) / len(shares)
+    for run in runs:
+        if run.cell.name not in middles.get(run.corner.name, {}):
+            raise CharacterisationError(f"{run.cell.name} has no run at the middle of its tables at {run.corner.name}")
+    return {corner: round(round(sum(found.values()) / len(found) / SHARE_STEP) * SHARE_STEP, 6)
+            for corner, found in middles.items()}
 
 
 # Tie cells
@@ -832,6 +959,12 @@ def tables(cell, corner, results, slews, loads):
         if sorted(energy.get(pin, {})) != ["fall", "rise"] or any(np.isnan(values).any() for values in energy[pin].values()):
             raise MeasurementError(f"{cell.name} {pin} has no complete rise and fall energy tables")
 
+    # Take the crossing shares at the middle of the tables and their spread over every point
+    middle = pair_shares(grid[round(slews[len(slews) // 2], 6), round(loads[len(loads) // 2], 6)])
+    every = [share for _, _, result in points for share in pair_shares(result)]
+    crossing_share = {"middle": round(sum(middle) / len(middle), 6), "least": round(min(every), 6),
+                      "greatest": round(max(every), 6)}
+
     # Take capacitance, leakage and levels from the fastest slew into the lightest load
     lightest = grid[round(slews[0], 6), round(loads[0], 6)]
     capacitance = {}
@@ -846,7 +979,7 @@ def tables(cell, corner, results, slews, loads):
         bench[state_name(state)] = sum(volts * standing[port]["bench"] for port, volts in supplies.items()) * 1e9
         for pin, found in lightest[change]["levels"].items():
             levels.setdefault(pin, {}).update({level: round(volts, 6) for level, volts in found.items()})
-    return {"arcs": arcs,
+    return {"arcs": arcs, "crossing_share": crossing_share,
             "internal_energy_fj": {pin: {edge: values.round(6).tolist() for edge, values in edges.items()} for pin, edges in energy.items()},
             "capacitance_ff": {pin: round(value, 6) for pin, value in capacitance.items()},
             "leakage_nw": {state: round(value, 6) for state, value in leakage.items()},
@@ -862,12 +995,12 @@ def record(cell, corner, config_path):
             "ports": cell.ports, "supplies": cell.supplies(corner), "bias": cell.bias}
 
 
-def logic_record(cell, corner, slews, loads):
+def logic_record(cell, corner, slews, loads, output_share, waveform=STRAIGHT):
     return {"inputs": {pin: list(cell.level_pair(pin, corner)) for pin in cell.inputs()},
             "outputs": dict(cell.logic["functions"]),
             "output_levels": {pin: list(cell.level_pair(pin, corner)) for pin in cell.outputs()},
             "legal": cell.legal, "states": [state_name(state) for state in cell.logic["states"]],
-            "thresholds": dict(THRESHOLDS), "waveform": "straight ramp", "slew_derate": 1.0,
+            "thresholds": THRESHOLDS | {"output": output_share}, "waveform": [list(point) for point in waveform], "slew_derate": 1.0,
             "slew_index_ns": list(slews), "load_index_ff": list(loads)}
 
 
@@ -885,6 +1018,9 @@ def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS
     options = config.get("spice", {}).get("options", "")
     if not isinstance(options, str):
         raise CharacterisationError(f"spice.options = {options!r} is no string of ngspice options")
+
+    # Drive the inputs with the configuration's driver waveform, as signoff's arcs check does
+    waveform = driver_waveform(config["models"]["waveform"]) if "waveform" in config.get("models", {}) else STRAIGHT
     out = Path(out)
 
     # Clear old records and run folders, so that no stale result survives a failure
@@ -895,11 +1031,10 @@ def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS
         if cell.logic:
             for (i, slew), (j, load) in itertools.product(enumerate(grids[corner.name]), enumerate(loads)):
                 folder = out / corner.name / cell.name / f"s{i}_l{j}"
-                runs.append(Run(cell, corner, slew * 1e-9, load * 1e-15, folder, pdk_root, options))
+                runs.append(Run(cell, corner, slew * 1e-9, load * 1e-15, folder, pdk_root, options, waveform))
     for run in runs:
         run.deck()
 
-    # Run ngspice in a pool, and stop at the first failure
     # Run each tie cell once at each corner
     constants = {}
     for corner, cell in itertools.product(every_corner, every_cell):
@@ -911,17 +1046,29 @@ def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS
             except CharacterisationError as error:
                 raise CharacterisationError(f"{run.folder}: {error}") from None
 
+    # Run ngspice in a pool, and stop at the first failure
     log(f"{GENERATOR}: {len(runs)} ngspice runs on {jobs} processes")
-    started, results = time.monotonic(), []
+    started, found, results, shares = time.monotonic(), [], [], {}
     if runs:
         with multiprocessing.get_context("fork").Pool(jobs) as pool:
             for result, error in pool.imap(_simulate_reporting, runs):
                 if error:
                     pool.terminate()
                     raise CharacterisationError(error)
+                found.append(result)
+                if len(found) % 20 == 0 or len(found) == len(runs):
+                    log(f"{GENERATOR}: {len(found)} of {len(runs)} runs done after {time.monotonic() - started:.0f} s")
+
+            # Measure every run again with its corner's output threshold
+            shares = corner_shares(runs, found, grids, loads)
+            for corner_name, share in shares.items():
+                log(f"{GENERATOR}: at {corner_name} the outputs cross at {100 * share:.1f}% of their swing")
+            measures = [(run, shares[run.corner.name]) for run in runs]
+            for result, error in pool.imap(_measure_reporting, measures):
+                if error:
+                    pool.terminate()
+                    raise CharacterisationError(error)
                 results.append(result)
-                if len(results) % 20 == 0 or len(results) == len(runs):
-                    log(f"{GENERATOR}: {len(results)} of {len(runs)} runs done after {time.monotonic() - started:.0f} s")
 
     # Write one record per corner and cell
     for corner, cell in itertools.product(every_corner, every_cell):
@@ -929,7 +1076,7 @@ def characterise(config_path, netlist_dir, out, jobs, pdk_root=None, slews=SLEWS
         if cell.logic:
             mine = [result for run, result in zip(runs, results) if run.cell is cell and run.corner is corner]
             grid = grids[corner.name]
-            entry |= logic_record(cell, corner, grid, loads) | tables(cell, corner, mine, list(grid), list(loads))
+            entry |= logic_record(cell, corner, grid, loads, shares[corner.name], waveform) | tables(cell, corner, mine, list(grid), list(loads))
         elif cell.constants:
             entry |= constant_record(cell, corner, constants[corner.name, cell.name])
         path = out / corner.name / f"{cell.name}.json"

@@ -138,12 +138,57 @@ def header(corner, records, source):
         lines.append(f"   {record['cell']}: netlist {record['netlist']}, sha256 {record['netlist_sha256'][:16]}.")
     logic = [record for record in records if "arcs" in record]
     if logic:
-        lines += ["   Inputs are driven by straight ramps between their levels, and thresholds are shares of each pin's swing:",
-                  "   of its levels for inputs, of its settled start and end values for outputs.",
-                  "   Internal energy of an output edge is the supply energy beyond standing current, shared among the outputs",
-                  "   that switch, less the load's C*VDD^2/2, which a power tool adds as switching energy. Leakage is the",
-                  "   cell's own standing supply power, without the fixture's replica branches."]
+        waveform = driver_points(common(records, "waveform", "driver waveform"))
+        if waveform is None:
+            drive = ["   Inputs are driven by straight ramps between their levels, and thresholds are shares of each pin's swing:"]
+        else:
+            drive = ["   Inputs are driven between their levels by the driver waveform below, in units of the time between",
+                     "   its slew thresholds, and thresholds are shares of each pin's swing:"]
+        lines += drive + [
+            "   of its levels for inputs, of its settled start and end values for outputs.",
+            "   Internal energy of an output edge is the supply energy beyond standing current, shared among the outputs",
+            "   that switch, less the load's C*VDD^2/2, which a power tool adds as switching energy. Leakage is the",
+            "   cell's own standing supply power, without the fixture's replica branches.",
+            "   A pair of inputs is driven with equal complementary edges, which cross at 50%, where the inputs'",
+            "   thresholds stand. The outputs' thresholds stand at the mean over the cells of the share of the swing at",
+            "   which a pair of outputs crosses at the middle of the tables, so that each arc runs from crossing to",
+            "   crossing. The share of each cell at the middle of its tables and over all of them:"]
+        for record in logic:
+            share = crossing_share(record)
+            slews, loads = record["slew_index_ns"], record["load_index_ff"]
+            lines.append(f"   {record['cell']}: {100 * share['middle']:.1f}% at {text(slews[len(slews) // 2])} ns and "
+                         f"{text(loads[len(loads) // 2])} fF, {100 * share['least']:.1f}% to {100 * share['greatest']:.1f}% "
+                         "over the tables.")
+        if waveform is not None:
+            pairs = [f"{text(time)} {text(share)}" for time, share in waveform]
+            lines += ["   Driver waveform (time share, ...):"] + [
+                "   " + ", ".join(pairs[k:k + 8]) + ("," if k + 8 < len(pairs) else "") for k in range(0, len(pairs), 8)]
     return lines + ["*/"]
+
+
+def driver_points(waveform):
+    """((time, share), ...) of a record's driver waveform, or None for a straight ramp"""
+    if waveform == "straight ramp":
+        return None
+    if not isinstance(waveform, list) or len(waveform) < 2 or any(not isinstance(point, list) or len(point) != 2 for point in waveform):
+        raise LibertyError(f"the driver waveform {waveform!r} is not a list of [time, share] pairs")
+    points = [(number(time, "a driver waveform time"), number(share, "a driver waveform share")) for time, share in waveform]
+    if points[0] != (0.0, 0.0) or points[-1][1] != 1.0:
+        raise LibertyError("the driver waveform must start at [0, 0] and end at share 1")
+    if any(later[0] <= earlier[0] or later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
+        raise LibertyError("the driver waveform's times and shares must both rise from point to point")
+    return None if points == [(0.0, 0.0), (1.0, 1.0)] else points
+
+
+def crossing_share(record):
+    """The middle, least and greatest crossing shares of a logic cell's record"""
+    found = record.get("crossing_share")
+    if not isinstance(found, dict):
+        raise LibertyError(f"{record['cell']} has no crossing_share")
+    shares = {key: number(found.get(key), f"{record['cell']} crossing_share {key}") for key in ("middle", "least", "greatest")}
+    if not 0 < shares["least"] <= shares["middle"] <= shares["greatest"] < 1:
+        raise LibertyError(f"{record['cell']} crossing shares {shares} are not ordered shares between 0 and 1")
+    return shares
 
 
 def library_lines(corner, records, source, sizes):

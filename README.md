@@ -28,7 +28,8 @@ rails do.
 | lib/sg13g2_scl_tt_100na.lib, lib/sg13g2_scl_ss_100na.lib | the same | 100 nA |
 
 Every Liberty file describes the cells after extraction, with the island junctions, under the ideal replica
-fixture. The Verilog models in verilog/ carry the delays of the 10 nA typical Liberty.
+fixture. Each holds every cell of its corner, and its arcs run from the inputs' crossing to the outputs' crossing
+(section "Liberty"). The Verilog models in verilog/ carry the delays of the 10 nA typical Liberty.
 
 ### scl_sfbuf_1
 
@@ -122,6 +123,100 @@ tail current flows through LO's load, so LO sits at VDD − V_SW as a gate's low
 through its idle load. No gate is tied straight to a rail. The cell draws IREF, and its Liberty gives HI the
 function "1" and LO the function "0", with no arcs. One tie can feed many inputs, because each input is a gate.
 
+## Liberty
+
+A differential stage switches where its two inputs cross, and its outputs cross above the middle of their swing:
+the rising output of scl_buf_1 moves through its PMOS load, which weakens as the output rises, and that of
+scl_sfbuf_1 through its follower, while a falling output moves with the tail or sink current. The Liberty files
+therefore place their thresholds so that each arc runs from the inputs' crossing to the outputs' crossing, and a
+path's delays add up in OpenSTA.
+
+| threshold | value | why |
+|---|---|---|
+| input_threshold_pct_rise, _fall | 50% | the characteriser and signoff drive A and A_N with equal complementary edges, which cross at 50% |
+| output_threshold_pct_rise, _fall | the share of the swing at which Y and Y_N cross at the middle of the tables, the mean over the logic cells (table below) | the next stage switches there |
+| slew_lower_threshold_pct, _upper | 20% and 80% | |
+
+Every threshold is a share of the pin's own swing: of its levels for an input, and of its settled start and end
+values for an output. The characteriser measures the crossing share in every run, for Y and Y_N and for both
+changes, and takes each cell's share at the middle of its tables (slew 300 ns × 10 nA / IREF, 10 fF). The corner's
+threshold is the mean of its cells' shares, rounded to 0.1%. The header of each Liberty file repeats these figures,
+and signoff's rebuilt check compares the committed files with those that each CI run builds:
+
+| corner | output threshold | scl_buf_1 at the middle | scl_buf_1 over its tables | scl_sfbuf_1 at the middle | scl_sfbuf_1 over its tables |
+|---|---|---|---|---|---|
+| tt | 56.1% | 55.0% | 53.2% to 62.2% | 57.3% | 53.0% to 76.3% |
+| ss | 52.7% | 51.7% | 50.3% to 55.5% | 53.7% | 50.1% to 74.5% |
+| tt_1na | 54.8% | 53.7% | 52.1% to 59.6% | 55.8% | 51.8% to 75.9% |
+| ss_1na | 48.6% | 47.9% | 46.2% to 48.9% | 49.3% | 46.0% to 72.3% |
+| tt_100na | 59.9% | 58.5% | 56.6% to 68.4% | 61.3% | 56.4% to 75.5% |
+| ss_100na | 57.2% | 55.9% | 54.6% to 64.3% | 58.5% | 54.4% to 74.7% |
+
+The share rises for slow inputs and, in scl_sfbuf_1, with the load.
+
+Both buffer types share one file, and so one threshold, because OpenSTA shifts an arrival wherever a driver and its
+load come from different Liberty files, by the slew times the difference between the load's input threshold and
+the driver's output threshold over the slew span (and at the design's ports, through the first file read). A
+differential pair crosses where it crosses whatever file its driver is in, so the shift is wrong here. With one
+file for each buffer type, OpenSTA's longest path through the mixed chain came out 14.2% (straight ramps) and 18.3%
+(the chain's edge) over its simulation at tt in scratch runs of this work. One file leaves each type about 1% of its swing off its own share, and the crossing share of
+scl_sfbuf_1 grows with its load, since its falling output is slewed by the sink current.
+
+The inputs are not driven by straight ramps. Inside a chain, A and A_N arrive with unequal slews (about 300 ns
+rising and 430 ns falling at tt) and edges that start fast and end slowly, and tables made with straight ramps
+missed such a stage by up to 10% at either pin's own slew. The characteriser and signoff's arcs check drive every
+input with the mean output edge of a stage inside a chain of scl_buf_1 instead (`[models] waveform` in
+signoff/sg13g2_scl.cells.toml, in units of its time from 20% to 80%). benches/driver_waveform.py wrote it from
+stage 3 of the bench scl_buf_1_chain_sta at tt, and chains of scl_sfbuf_1 and at ss give the same shape within
+0.1 units. The Liberty header lists its points.
+
+The benches scl_chain_sta, scl_buf_1_chain_sta and scl_sfbuf_1_chain_sta set chains beside OpenSTA. Each deck
+writes its waves, and the post script benches/chain_sta.py measures the chain from the inputs' crossing to the
+outputs' crossing, writes the same chain as a Verilog netlist, and runs OpenSTA on the corner's Liberty with the
+deck's input slew and load. It also times each stage alone, at the slews that the chain gave its two inputs and
+with the next stage's pins as load.
+
+| figure | meaning |
+|---|---|
+| chain_rise_ns, chain_fall_ns | the simulated chain, from the inputs' crossing to the outputs' crossing, for A rising and falling |
+| sta_rise_ns, sta_fall_ns, sta_min_rise_ns, sta_min_fall_ns | OpenSTA's longest and shortest paths to Y |
+| sta_error_pct | the greater over both edges of the longest path's difference from the chain, as a share of the chain |
+| sta_bracket_pct | the least margin by which the shortest and longest paths enclose the chain, negative outside |
+| stage_error_pct | the greatest difference between a stage and its arcs from either input at that input's own slew |
+| slew_error_pct | the greatest difference between a stage output's slew on OpenSTA's paths and in the chain |
+
+Scratch runs of `signoff sim` on the working tree of this version, at 10 nA, gave:
+
+| chain | corner | simulated, rise and fall | longest path | shortest path | sta_error_pct | sta_bracket_pct | stage_error_pct |
+|---|---|---|---|---|---|---|---|
+| five scl_buf_1 | tt | 1081.6, 1084.6 ns | 1108.6, 1093.0 ns | 1070.0, 1059.1 ns | 2.49 | 0.77 | 6.67 |
+| five scl_buf_1 | ss | 1445.9, 1446.5 ns | 1460.6, 1467.9 ns | 1445.8, 1423.0 ns | 1.48 | 0.00 | 4.08 |
+| five scl_sfbuf_1 | tt | 940.1, 946.0 ns | 937.2, 930.6 ns | 873.2, 904.6 ns | 1.62 | −1.62 | 9.64 |
+| five scl_sfbuf_1 | ss | 1268.9, 1272.1 ns | 1242.0, 1252.4 ns | 1179.8, 1200.6 ns | 2.12 | −2.12 | 8.60 |
+| mixed, under scl_rbias | tt | 797.7, 801.0 ns | 790.2, 799.4 ns | 757.8, 776.1 ns | 0.95 | −0.95 | 8.07 |
+| mixed, under scl_rbias | ss | 1075.0, 1076.0 ns | 1049.9, 1074.4 ns | 1027.4, 1037.5 ns | 2.34 | −2.34 | 6.85 |
+
+OpenSTA's longest path stays within 5% of every chain. Where scl_sfbuf_1 takes part, it runs up to 2.3% under the
+simulation, so the shortest and longest paths do not enclose it (rows chain_sta_bracket and
+sfbuf_chain_sta_bracket, on the pending list). A stage after scl_sfbuf_1 takes its inputs at the follower's
+shifted levels, where it runs 3 to 5% slower than its tables, which drive every input at the library's levels,
+and scl_sfbuf_1 crosses above the file's one threshold. A stage timed alone at its faster input's slew misses by
+up to 6.7% in a chain of scl_buf_1 (rows buf_chain_stage_error and sfbuf_chain_stage_error, on the pending list),
+while the arcs at its slower input, which the longest path takes, stay within 2.7%. Until these rows close, add a
+margin of a few percent to paths through scl_sfbuf_1.
+
+These were tried on the way, in scratch runs of this work on the chains' waves (shortest and longest path against
+the chain, both corners):
+
+| Liberty | chain of five scl_buf_1 | chain of five scl_sfbuf_1 | mixed chain under scl_rbias |
+|---|---|---|---|
+| 50% thresholds, straight ramps (before) | −16% to +16% (the review's run at tt) | not run | longest path +10.6% at tt (CI run of 6f3c7de) |
+| a file for each buffer type, straight ramps | −6.8% to +2.2% | −10.6% to +1.8% | −20.7% to +14.2% |
+| one file, straight ramps | −5.2% to +0.1% | −9.8% to −2.4% | −7.2% to −2.5% |
+| one file, straight ramps, slews from 50% to 80% | −13.6% to +0.7% | −15.3% to −1.5% | −13.0% to 0% |
+| a file for each buffer type, the chain's edge | −3.2% to +4.3% | −8.7% to +4.5% | −19.4% to +18.3% |
+| one file, the chain's edge (drawn) | the table above | | |
+
 ## Set-up
 
 You need the tools below on PATH, Python 3.11 as `python3` and the IHP SG13G2 kit under `$PDK_ROOT`. The versions
@@ -185,7 +280,7 @@ the PCells and the batch build.
 | supply crossings | Metal2 jumpers for VSS and for each load's VDD, under OBS in the LEF | Metal1 cannot cross the bias rails. Each jumper keeps 0.105 um from the row edge |
 | pins | Metal1, each signal pin holding a Via1 on a Metal2 track (x = 0.24 + k·0.48 um) | the compiler refuses a pin with no such place |
 | thick oxide | the capacitors and OTA1's pair of scl_rbias only, as sg13_hv_nmos under ThickGateOx, TGO.c past their diffusion | a thin-oxide gate leaks more than IREF at 1 nA. The compiler refuses Gat.a3, TGO.b, TGO.d, TGO.e and NW.d1 |
-| substrate ties | none in the logic cells at their defaults. scl_tap carries a pSD tie centred on the VSS rail, symmetric about the row edge, with one contact on each inner site boundary | flipped rows merge the ties of aligned tap columns, and taps of any width put their contacts on the same grid |
+| substrate ties | none in a logic cell of 79 sites or fewer, which covers the defaults. scl_tap carries a pSD tie centred on the VSS rail, symmetric about the row edge, with one contact on each inner site boundary. A compact scl_buf_1 wider than 79 sites, the space between two tap columns, carries the same 2-site tie on its own VSS rail, near its middle | flipped rows merge the ties of aligned tap columns, and taps of any width put their contacts on the same grid. The kit's deck judges LU.b on whole pieces of N+Activ, so it passes a wide cell whose middle lies more than 20 um from any tie; tests/test_wide_tie.py measures every point instead |
 | tap spacing | tap columns aligned across all rows, 81 sites (38.88 um) apart, the first column within 20 um of each row end | LU.b (20 um from any N+Activ to a pSD tie) is measured in the plane. 38.88 um is the largest site multiple under 40 um minus the tap width (0.96 um). The NMOS band lies at most 3.67 um above the tap's rail, so the farthest N+Activ is about 19.8 um from a tie |
 
 The PCell scl_buf_1 takes these parameters, each within its range. Each length and width is that of one segment, so
@@ -403,7 +498,8 @@ The other cells are held to these rows:
 | scl_rbias | rbias_startup_current, rbias_startup_swing, rbias_startup_settle | power-up from zero with 32 unit loads in three orders: VDD, IREF and IAMP together, both currents 100 us after VDD, and VDD ramped ten times slower. A gate's current within 5% of IREF (a zero-current state fails it), its swing 5.5 to 6.5 U_T, and the rails within 1% of their final values within a quarter of the hold (bench scl_rbias_startup) |
 | scl_rbias | rbias_kick_* | 32 unit loads switching at once with no decoupling: the kick on VBN and VBP at most 2 mV, and a victim scl_buf_1's swing and delay within 5% of the same gate under the ideal fixture (bench scl_rbias_kick) |
 | scl_buf_1 | unit_load_vbn, unit_load_vbp | one scl_buf_1's small-signal capacitance on VBN and on VBP at 10 kHz × IREF / 1 nA, the unit of scl_rbias's load; recorded only (bench unit_load) |
-| scl_rbias | chain_sta_error | a chain of scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1 under one scl_rbias, its path delay against OpenSTA's on the Liberty, within 5% (bench scl_chain_sta and its post script benches/chain_sta.py) |
+| scl_rbias | chain_sta_error, chain_sta_bracket | a chain of scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1 under one scl_rbias: OpenSTA's longest path on the corner's Liberty within 5% of the simulated chain, and its shortest and longest paths enclosing it (bench scl_chain_sta and its post script benches/chain_sta.py, section "Liberty") |
+| scl_buf_1, scl_sfbuf_1 | buf_chain_sta_error, buf_chain_sta_bracket, buf_chain_stage_error, and the same for sfbuf | chains of five of each buffer under the ideal fixture, 10 fF on the last stage and a 50 ns input edge: the same two rows, and each stage within 5% of its arcs from either input at the slew that the chain gave that input (benches scl_buf_1_chain_sta and scl_sfbuf_1_chain_sta) |
 
 The drawn cell is the eleventh topology tried for the VBN loop. Attempts 1 to 5 ran as scratch runs of `signoff sim`
 on the schematic in the landing before, attempts 6 and 7 are the two candidates of the review's study of the VBN
@@ -465,14 +561,10 @@ gave the table below. The kick's delay row has the least room here too, 4.88% at
 | rbias_kick_vbn, rbias_kick_vbp (32 units) | 0.16 mV, 1.40 mV | 0.20 mV, 1.43 mV | at most 2 mV |
 | rbias_kick_swing, rbias_kick_delay | −0.39%, −1.90% | +1.01%, +4.88% | within 5% |
 
-A chain of scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1 under one scl_rbias is set beside OpenSTA. The post
-script writes the same chain as a Verilog netlist, runs OpenSTA on the corner's Liberty with the deck's input
-slew and load, and prints the greater of the rise and fall differences. The bench powers the slice up from zero
-and gives the bias 120 us to settle, because the replica's top charges MCX from IREF alone (about 26 us at 10 nA).
-The bias must then move by less than 1 mV over the second half of that time, and it does at both corners. OpenSTA
-runs 10.6% over the simulated chain at tt and 1.4% at ss in the same CI run, because every Liberty arc
-runs from 50% to 50% of one pin while a differential stage switches where its inputs cross. The row stands on the
-pending list with this cause, which the Liberty thresholds of the next step address.
+A chain of scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1 under one scl_rbias is set beside OpenSTA (section
+"Liberty"). The bench powers the slice up from zero and gives the bias 120 us to settle, because the replica's top
+charges MCX from IREF alone (about 26 us at 10 nA). The bias must then move by less than 1 mV over the second half
+of that time, and it does at both corners.
 
 signoff/sg13g2_scl_range.toml signs off the bias range. It is of kind models, with the corners tt_1na, ss_1na,
 tt_100na and ss_100na of signoff/sg13g2_scl_range.limits.toml (tt and ss at IREF = 1 nA and 100 nA), and runs
@@ -505,8 +597,10 @@ for more than 20 minutes, while ngspice's sparse solver finished the same deck i
 | follower source cut | tests/faults/follower_source_cut.patch stops the riser from the source of scl_sfbuf_1's Y follower short of the output track, so the follower's source reaches no other device | lvs |
 
 The project's own pytest suite covers the stick compiler and its ranges, the schematic netlists, the island measurement and its
-junction model, the LEF, Liberty and Verilog writers, the characteriser's measurements, the benches (the leakage
-bench, scl_rbias's loop, power-up and unit-load benches among them), the hand calculation of the delay at large loads, and the datasheet table.
+junction model, the LEF, Liberty and Verilog writers, the characteriser's measurements (the crossing share among them,
+read again by hand from one run's waves), the benches (the leakage bench, scl_rbias's loop, power-up and unit-load
+benches, the chain post script and the driver waveform script among them), the pointwise LU.b measurement of wide
+cells, the hand calculation of the delay at large loads, and the datasheet table.
 
 ### 1 nA at 125 °C
 

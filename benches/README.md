@@ -207,36 +207,38 @@ The slice switches all at once, lumped as one scl_buf_1 whose devices have m = `
 | victim_swing_err_pct | % | the victim's swing against the reference victim's |
 | victim_delay_err_pct | % | the victim's delay against the reference victim's |
 
-## scl_chain_sta
+## scl_chain_sta, scl_buf_1_chain_sta and scl_sfbuf_1_chain_sta
 
-The deck chains four stages, scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1, each stage's Y and Y_N driving the next stage's A and A_N, with `cload` on each output of the last stage. All four are biased by one scl_rbias on shared VBN and VBP, with IREF from an ideal current source and VREF from an ideal source at VDD - vsw. The first stage is driven differentially between VDD - vsw and VDD with straight ramps of `edge`. The supply, VREF and the input sources rise from zero over `ramp`, and IREF follows from 2 x `ramp` to 3 x `ramp`, so the bias must start by itself. A rises at `settle` and falls at `settle` + `hold`.
+scl_chain_sta chains four stages, scl_buf_1, scl_sfbuf_1, scl_buf_1 and scl_sfbuf_1, each stage's Y and Y_N driving the next stage's A and A_N, with `cload` on each output of the last stage. All four are biased by one scl_rbias on shared VBN and VBP, with IREF and IAMP from ideal current sources and VREF from an ideal source at VDD - vsw. The supply, VREF and the input sources rise from zero over `ramp`, and IREF and IAMP follow from 2 x `ramp` to 3 x `ramp`, so the bias must start by itself. A rises at `settle` and falls at `settle` + `hold`. The deck refuses a run in which VBN and VBP together move by more than `drift_limit` (peak to peak) over the second half of `settle`, or in which Y drifts by more than `drift_limit`, with an `Error:` line.
 
-The deck refuses a run in which VBN and VBP together move by more than `drift_limit` (peak to peak) over the second half of `settle`, or in which Y drifts by more than `drift_limit`, with an `Error:` line. It writes chain_rise_ns, chain_fall_ns, edge_ns and cload_ff to chain_delays.txt in the run's folder.
+scl_buf_1_chain_sta and scl_sfbuf_1_chain_sta chain five of one buffer under the library's ideal fixture, from the operating point. A rises at `hold` and falls at 2 x `hold`, and the run ends at 3 x `hold`. Each deck refuses a run in which Y drifts by more than `drift_limit` before an edge.
 
-| figure | unit | meaning |
-|---|---|---|
-| chain_rise_ns | ns | from A rising through VDD - vsw/2 to Y of the last stage rising through the middle of its measured levels |
-| chain_fall_ns | ns | the same for the falling input |
-| swing_mv | mV | static swing at Y of the last stage |
-| vbn_mv, vbp_mv | mV | the bias that scl_rbias sets, just before the first edge |
-| bias_drift_mv | mV | peak-to-peak movement of VBN plus that of VBP over the second half of `settle` |
-| drift_mv | mV | drift of the levels of Y |
+In all three the first stage is driven differentially between VDD - vsw and VDD with straight ramps of `edge`. Each deck writes the waves of every stage's outputs to chain_waves.txt and the edge, load and edge times to chain_setup.txt in the run's folder.
 
-| parameter | default | use |
-|---|---|---|
-| cload | 10f | load on each output of the last stage |
-| edge | 10n | rise and fall time of the inputs |
-| ramp | 1u | rise time of the supply at power-up |
-| settle | 40u | time from power-up to the first edge |
-| hold | 10u | time in each input state |
-| drift_limit | 1m | largest movement of the bias and of the levels, in volts |
+| parameter | scl_chain_sta | the fixture chains | use |
+|---|---|---|---|
+| cload | 10f | 10f | load on each output of the last stage |
+| edge | 10n | 50n | rise and fall time of the inputs |
+| ramp | 1u | | rise time of the supply at power-up |
+| settle | 120u | | time from power-up to the first edge |
+| hold | 10u | 10u | time in each input state |
+| drift_limit | 1m | 1m | largest movement of the bias and of the levels, in volts |
 
-The post script chain_sta.py builds the same chain as a Verilog netlist and times it in OpenSTA on the corner's Liberty (tt and ss only, and only at IREF = 10 nA, which the Liberty holds). The input transition is the part of the ramp between the Liberty's slew thresholds (6 ns for a 10 ns ramp at 20% and 80%), the load of each output of the last stage is cload_ff, and the inner nets carry the Liberty's pin capacitances. It reports the worst (max) path from A or A_N to Y for each edge of Y. It exits with status 1 and an `Error:` line when sta fails or prints a warning, or when a delay cannot be read.
+The post script chain_sta.py takes the chain's cells with `--stages` (as scl_buf_1,scl_sfbuf_1 or scl_buf_1*5) and the corner's Liberty from the configuration's `[[corner]] lib` (`--config`, signoff/sg13g2_scl.toml by default). It refuses an IREF other than the corner's, for which the Liberty was made. It measures each stage's crossing, the time at which its two outputs meet, and each output's slew between the Liberty's slew thresholds of its settled levels. It then builds the same chain as a Verilog netlist and times it in OpenSTA: the input transition is the part of the input ramp between the slew thresholds (30 ns for a 50 ns ramp at 20% and 80%), the load of each output of the last stage is cload_ff, and the inner nets carry the Liberty's pin capacitances. It reports OpenSTA's longest and shortest paths from A or A_N to Y for each edge of Y. Last, it times each stage alone, with the rise and fall slews that the chain gave each of its inputs and the next stage's pin capacitances as load. It exits with status 1 and an `Error:` line when sta fails or prints a warning, or when a crossing, slew or delay cannot be read.
 
 | figure | unit | meaning |
 |---|---|---|
-| sta_rise_ns | ns | OpenSTA's delay from the input to Y rising |
-| sta_fall_ns | ns | OpenSTA's delay from the input to Y falling |
-| sta_error_pct | % | the larger of abs(chain - sta) / chain over both edges |
+| chain_rise_ns, chain_fall_ns | ns | from the inputs' crossing to the crossing of the last stage's outputs, for A rising and falling |
+| sta_rise_ns, sta_fall_ns | ns | OpenSTA's longest path to Y rising and falling |
+| sta_min_rise_ns, sta_min_fall_ns | ns | OpenSTA's shortest path |
+| sta_error_pct | % | the larger of abs(chain - sta) / chain over both edges, for the longest path |
+| sta_min_error_pct | % | the same for the shortest path |
+| sta_bracket_pct | % | the least of (chain - shortest) / chain and (longest - chain) / chain over both edges, negative when the paths do not enclose the chain |
+| stage_error_pct | % | the greatest abs(stage - arc) / stage over every stage, both edges and both inputs, each arc at its own input's slew |
+| slew_error_pct | % | the greatest abs(sta - chain) / chain of a stage output's slew on OpenSTA's longest and shortest paths |
 
-Note that OpenSTA follows one output of each stage, the slower one on a max path, while the next stage switches where its two inputs cross. When Y rises faster than Y_N falls, the max path therefore runs late and the min path early. tests/test_chain_sta.py checks the script's parsing and arithmetic on recorded reports in tests/cases/chain_sta/.
+OpenSTA follows one output of each stage, the slower one on a longest path, while the next stage switches where its two inputs cross. The Liberty's output thresholds stand at the share of the swing where the outputs cross, so each arc ends there, and the longest path takes the arc from the input with the slower slew.
+
+driver_waveform.py reads the waves of a chain run and prints the mean output edge of one stage as `[models] waveform`: for both edges, the share that each of the stage's two outputs has moved of its settled swing, averaged over the two pins and over both edges, in units of its time from 20% to 80%, from 0.2% to 99.8% of the way. You run it on the folder of a run of scl_buf_1_chain_sta, as `python3 benches/driver_waveform.py --run DIR --stages 5 --stage 3`.
+
+tests/test_chain_sta.py checks both scripts' parsing and arithmetic on ideal chains of known delay and slew and on recorded reports in tests/cases/chain_sta/, and runs the post script with sta on the committed tt Liberty.
