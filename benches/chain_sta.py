@@ -189,11 +189,15 @@ def verilog_netlist(stages):
     return "\n".join(lines) + "\n"
 
 
-def sta_script(liberties, verilog, slew_ns, cload_ff):
+def sta_script(liberties, verilog, slews, loads):
+    """An sta script that reports the longest and shortest paths to Y, rising and falling, with the given
+    (rise, fall) slews on the input ports and loads on the output ports"""
     lines = [f"read_liberty {{{liberty}}}" for liberty in liberties]
-    lines += [f"read_verilog {{{verilog}}}", "link_design scl_chain",
-              f"set_input_transition {slew_ns:.6g} [get_ports {{A A_N}}]",
-              f"set_load {cload_ff:.6g} [get_ports {{Y Y_N}}]"]
+    lines += [f"read_verilog {{{verilog}}}", "link_design scl_chain"]
+    for port, (rise, fall) in slews.items():
+        lines.append(f"set_input_transition -rise {rise:.6g} [get_ports {port}]")
+        lines.append(f"set_input_transition -fall {fall:.6g} [get_ports {port}]")
+    lines += [f"set_load {load:.6g} [get_ports {port}]" for port, load in loads.items()]
     for bound in ("max", "min"):
         for edge in ("rise", "fall"):
             lines += [f'puts "chain_sta: {bound} {edge}"',
@@ -216,22 +220,6 @@ def pin_capacitances(liberty_texts, cells):
             if not (found.get((cell, pin), 0) > 0):
                 raise ChainError(f"the Liberty gives {cell} {pin} no positive capacitance")
     return found
-
-
-def stage_script(liberties, verilog, slews, loads):
-    """An sta script that times one stage with each input's own simulated slews and its next stage's pins as load"""
-    lines = [f"read_liberty {{{liberty}}}" for liberty in liberties]
-    lines += [f"read_verilog {{{verilog}}}", "link_design scl_chain"]
-    for port, (rise, fall) in slews.items():
-        lines.append(f"set_input_transition -rise {rise:.6g} [get_ports {port}]")
-        lines.append(f"set_input_transition -fall {fall:.6g} [get_ports {port}]")
-    lines += [f"set_load {load:.6g} [get_ports {port}]" for port, load in loads.items()]
-    for bound in ("max", "min"):
-        for edge in ("rise", "fall"):
-            lines += [f'puts "chain_sta: {bound} {edge}"',
-                      f"report_checks -unconstrained -path_delay {bound} -{edge}_to [get_ports Y] -format full "
-                      f"-fields {{slew}} -digits 3"]
-    return "\n".join(lines + ['puts "chain_sta: end"', "exit", ""])
 
 
 def stage_setups(stages, measured, capacitances, cload):
@@ -411,7 +399,8 @@ def main(argv=None):
     verilog = run_dir / "chain_sta.v"
     verilog.write_text(verilog_netlist(stages))
     script = run_dir / "chain_sta.tcl"
-    script.write_text(sta_script(liberties, verilog, slew, setup["cload_ff"]))
+    script.write_text(sta_script(liberties, verilog, {"A": (slew, slew), "A_N": (slew, slew)},
+                                 {"Y": setup["cload_ff"], "Y_N": setup["cload_ff"]}))
     print("chain_sta: running sta", file=sys.stderr)
     report = run_sta(script, args.timeout)
     (run_dir / "chain_sta.rpt").write_text(report)
@@ -426,7 +415,7 @@ def main(argv=None):
         verilog = run_dir / f"chain_sta_stage{k}.v"
         verilog.write_text(verilog_netlist([stages[k - 1]]))
         script = run_dir / f"chain_sta_stage{k}.tcl"
-        script.write_text(stage_script(liberties, verilog, slews, loads))
+        script.write_text(sta_script(liberties, verilog, slews, loads))
         print(f"chain_sta: running sta on stage {k}", file=sys.stderr)
         report = run_sta(script, args.timeout)
         (run_dir / f"chain_sta_stage{k}.rpt").write_text(report)
