@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 WAVES_FILE = "chain_waves.txt"
 SETUP_FILE = "chain_setup.txt"
 SETUP_NAMES = ("edge_ns", "cload_ff", "rise_at_ns", "fall_at_ns")
-STA_FIELDS = ("delay", "time", "slew")
 
 
 class ChainError(Exception):
@@ -281,7 +280,7 @@ def read_report(text):
     for (bound, edge), section in zip(marks, match.groups()):
         path = read_path(section, f"{bound} {edge}")
         if path[-1][1] != edge:
-            raise ChainError(f"the {bound} {edge} report ends at Y {path[-1][1]}ing")
+            raise ChainError(f"the {bound} {edge} report ends at Y {'rising' if path[-1][1] == 'rise' else 'falling'}")
         if path[-1][2] <= 0:
             raise ChainError(f"the {bound} {edge} arrival {path[-1][2]} is not a positive delay")
         paths[bound, edge] = path

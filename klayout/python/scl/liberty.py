@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from .characterize import STRAIGHT, CharacterisationError, driver_waveform
+
 GENERATOR = "scl.liberty"
 LIBRARY_STEM = "sg13g2_scl"
 POWER = re.compile(r"(?i)VDD|VCC|VPWR")
@@ -170,14 +172,11 @@ def driver_points(waveform):
     """((time, share), ...) of a record's driver waveform, or None for a straight ramp"""
     if waveform == "straight ramp":
         return None
-    if not isinstance(waveform, list) or len(waveform) < 2 or any(not isinstance(point, list) or len(point) != 2 for point in waveform):
-        raise LibertyError(f"the driver waveform {waveform!r} is not a list of [time, share] pairs")
-    points = [(number(time, "a driver waveform time"), number(share, "a driver waveform share")) for time, share in waveform]
-    if points[0] != (0.0, 0.0) or points[-1][1] != 1.0:
-        raise LibertyError("the driver waveform must start at [0, 0] and end at share 1")
-    if any(later[0] <= earlier[0] or later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
-        raise LibertyError("the driver waveform's times and shares must both rise from point to point")
-    return None if points == [(0.0, 0.0), (1.0, 1.0)] else points
+    try:
+        points = driver_waveform(waveform)
+    except CharacterisationError as error:
+        raise LibertyError(str(error)) from None
+    return None if points == STRAIGHT else points
 
 
 def crossing_share(record):
