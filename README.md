@@ -659,8 +659,9 @@ The characterisation took 223 s at 10 nA and 471 s at the range corners on two p
 tests). In the main sign-off run the spec check took 584 s, with the three chain benches, and the logic check 162 s.
 Three signoff runs end it, with SIGNOFF OPEN (routed, and the rows rbias_width, chain_sta_bracket,
 sfbuf_chain_sta_bracket, buf_chain_stage_error and sfbuf_chain_stage_error), SIGNOFF PASS (the range) and SIGNOFF
-OPEN (the variants, the taps' LVS). Commit ccbf772, which followed, merges the post script's two sta scripts into
-one; on the same chain waves it writes the same report and figures.
+OPEN (the variants, the taps' LVS). The commits that followed merge the post script's two sta scripts into one and
+let the Liberty writer check a record's driver waveform with the characteriser's own reader. On the same chain waves
+the post script writes the same report and figures, and the Liberty writer the same files.
 
 The run of commit e4f333c took 33.0 minutes under the same command, with 266 s of characterisation at 10 nA
 against 223 s here. The time of a run moves with the machine's load, so two such totals compare only roughly.
