@@ -8,7 +8,7 @@ island-junction change), and R13 to R17 those of its review of the repair step. 
 the second review of the plan. W1 to W12 were found while the library moved to its own netlist with island
 junctions, W13 when a review placed the PCells away from their defaults, W14 to W18 while scl_sfbuf_1, scl_tie
 and scl_rbias were built, W19 to W22 while scl_rbias's VBN loop was repaired, W23 in the review of that repair,
-and W24 to W29 while the Liberty was made to add up along a chain.
+W24 to W29 while the Liberty was made to add up along a chain, and W30 in a review of the documents.
 
 The first review gave R1 to R7 no severity, and the second review gave its cases none. Their severity here
 is the project's own rating: high where a signed-off figure or a planted fault would be wrong, medium where
@@ -146,9 +146,12 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
    * - S1
      - Device mismatch sets the swing, since one replica biases a whole slice.
      - high
-     - Tail and loads grown and the replica built from four unit devices (first landing), kept through
-       every resize since.
-     - Rows buf_swing_mismatch, buf_tail_mismatch and buf_offset_mismatch (30 fixed seeds at tt).
+     - Tail and loads grown and the fixture's replica built from four unit devices (first landing), kept
+       through every resize since. scl_rbias's replica is one unit, and the mismatch of OTA2's pair MN3 and
+       MN4 (0.3u/0.3u) moves the low level of every gate of a slice together: under scl_rbias the swing
+       falls below 4 U_T in some samples at tt. No requirement sets a mismatch floor, so the cell stays.
+     - Rows buf_swing_mismatch, buf_tail_mismatch and buf_offset_mismatch (30 fixed seeds at tt), under the
+       fixture only. No row runs mismatch under scl_rbias.
    * - S2
      - A chain of scl_sfbuf_1 loses swing, because each follower has a gain under one.
      - high
@@ -400,3 +403,9 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - medium
      - None yet: a Liberty pin has one set of levels. The longest path stays within 5%.
      - Rows chain_sta_bracket and sfbuf_chain_sta_bracket, on the pending list.
+   * - W30
+     - The README said wrongly, or not, where 1 nA at 125 °C, the mismatch rows, the IREF pin's voltage, the
+       datasheet's rate and non-default sizings hold.
+     - low
+     - Stated in the README, S1 and signoff/pending.
+     - Documents only.

@@ -77,7 +77,7 @@ loops, as the ideal fixture does.
 
 | pin | direction | what you connect |
 |---|---|---|
-| IREF | current in | the slice's reference current, 1 to 100 nA, pushed in from VDD's side |
+| IREF | current in | the slice's reference current, 1 to 100 nA, pushed in from VDD's side. The pin sits at the replica's top, −66 to +90 mV from VREF (CI run of commit 6f3c7de, section "Verification"), so the generator must hold IREF with as little as V_SW − 90 mV across its output. 1 nA fails at 125 °C on fast NMOS: the tail leaks more than IREF, so VBN rests at VSS and every gate draws more than IREF |
 | IAMP | current in | a second output of the same generator, IREF/2 to 2·IREF |
 | VREF | voltage in | VDD − V_SW, the corner's swing below VDD |
 | VBN, VBP | driven rails | the row's bias rails, by abutment |
@@ -276,7 +276,7 @@ the PCells and the batch build.
 | row height | 6.30 um (15 Metal1 tracks of 0.42 um) | from the bottom: VSS rail, VBN rail, the NMOS band (1.35 to 3.67 um in scl_buf_1), one row of NWell islands (3.98 to 5.30 um), VBP rail, VDD rail. The plan's 5.04 um held the first sizing, but mismatch needs a tail of 8 um² of gate, which does not fit under the islands in 5.04 um |
 | supply rails | Metal1, 0.62 um, centred on the row edges | rows flip and share rails. The plan's 0.44 um was widened, because VSS and VDD reach the tail and load sources through a Metal2 jumper across the bias rail, and a Via1 on the rail whose Metal2 keeps half of M2.b (0.105 um) inside the cell needs 0.31 um of rail inside the cell |
 | bias rails | Metal1, 0.20 um, VBN centred 0.63 um above VSS, VBP centred 0.63 um below VDD | 0.22 um (M1.e) from the wide supply rails. The tail and load gates take their contacts inside the rail, so no wire leaves it |
-| tail | three series segments of 0.5u/5.335u, stacked in the NMOS band with one gate over all three | a tail of W/L near 1/32 carries less than 1 nA with its gate at VSS at 125 °C, so the replica can set VBN above VSS at IREF = 1 nA. Drawn straight it would widen the cell to about 45 sites |
+| tail | three series segments of 0.5u/5.335u, stacked in the NMOS band with one gate over all three | on the kit's tt and ss models, a tail of W/L near 1/32 carries less than 1 nA with its gate at VSS at 125 °C, so the replica can set VBN above VSS at IREF = 1 nA. Drawn straight it would widen the cell to about 45 sites |
 | input pair | each input device four series segments of 0.5u/0.5u in one strip, with no contact between them | the short segments carry the kit's higher halo threshold, which keeps the on device out of its linear region at 1 nA and 125 °C (see "1 nA at 125 °C" below) |
 | NWell islands | one island for each load, 2.97 by 1.32 um in scl_buf_1, its drain butted against the ntap that ties the island to it | bulk tied to drain. Islands keep at least 0.9 um (half of NW.b1) from every cell edge, so any two cells abut in any flip, and 2.34 um from each other. The butted tie keeps its own contact, because the kit's LU.a counts an ntap only where it has one |
 | supply crossings | Metal2 jumpers for VSS and for each load's VDD, under OBS in the LEF | Metal1 cannot cross the bias rails. Each jumper keeps 0.105 um from the row edge |
@@ -287,7 +287,8 @@ the PCells and the batch build.
 
 The PCell scl_buf_1 takes these parameters, each within its range. Each length and width is that of one segment, so
 the defaults give a tail of 0.5u/16.005u and input devices of 0.5u/2u. The cell widens on the site grid when a
-sizing needs it.
+sizing needs it. Only the default sizing runs on scl_rbias's rails: scl_rbias sets VBN and VBP for the default
+devices, and another sizing needs a replica bias of its own, as in the variants' bench (see "Checked sizings").
 
 | parameter | default | range | meaning |
 |---|---|---|---|
@@ -454,7 +455,8 @@ From the whole run `signoff run signoff/sg13g2_scl.toml` (make test by .ci/run u
 The swing is measured at Y and stated in U_T at the corner's own temperature. The supply current is the cell's own,
 without the fixture. The delay runs from the middle of the input swing to the middle of the output swing, with 10 fF
 or 100 fF on each output, and the greater edge is given. The maximum rate is the highest square-wave frequency at
-which the output still reaches 90% of its static swing. scl_tie's rows are VDD minus each output in U_T.
+which the output still reaches 90% of its static swing. Delay and rate are measured with 10 ns input edges. Behind
+an SCL stage, whose edges are slower, the maximum rate is lower. scl_tie's rows are VDD minus each output in U_T.
 
 scl_sfbuf_1 draws three times scl_buf_1's current (the core and two sinks equal to the tail) on 2.2 times its area.
 At 100 fF its delay is 0.54 and 0.57 times scl_buf_1's at tt and ss, because the follower charges the load with its
@@ -480,7 +482,7 @@ Besides the datasheet rows, the specification holds scl_buf_1 to these rows afte
 
 | rows | what they hold |
 |---|---|
-| buf_swing_mismatch, buf_tail_mismatch, buf_offset_mismatch | with the kit's mismatch models in the cell and in the fixture's replica (30 fixed seeds at tt): swing at least 4 U_T, current 7.3 to 13.7 nA and input offset within 25.7 mV (1 U_T) in every sample |
+| buf_swing_mismatch, buf_tail_mismatch, buf_offset_mismatch | with the kit's mismatch models in the cell and in the fixture's replica (30 fixed seeds at tt): swing at least 4 U_T, current 7.3 to 13.7 nA and input offset within 25.7 mV (1 U_T) in every sample. These rows run under the fixture. Under scl_rbias, whose one-unit replica and OTA2 add their own mismatch to every gate of the slice, the swing falls below 4 U_T in some samples at tt |
 | buf_offset | input offset within 1 mV without mismatch |
 | buf_*_1na, buf_*_100na | swing, current and delay at IREF = 1 nA and 100 nA at both corners, and VBN at or above VSS at 1 nA |
 | leak_*_1na | swing, current and VBN at IREF = 1 nA at both corners with the kit's ddnwpsub on every island (bench island_leakage), so that the islands' leakage is judged at 125 °C. The islands' leakage itself (68 pA at ss) is a recorded row only |
@@ -551,7 +553,8 @@ rbias_width stands on the pending list (see the design review, W18).
 At the fast corner (1.32 V, −40 °C, V_SW = 6 U_T = 0.1205 V, the kit's ff models), which is not yet a
 configuration of the library, scratch runs of the loop bench, the main bench, the power-up bench and the kick bench
 (`signoff sim` of a copy of the configuration with an ff corner added, on the extracted netlist of commit 6f3c7de)
-gave the table below. The kick's delay row has the least room here too, 4.88% at 1 nA.
+gave the table below. The kick's delay row has the least room here too, 4.88% at 1 nA. The table's rows run without
+mismatch. Under scl_rbias with the kit's mismatch, the swing already falls below 4 U_T in some samples at this corner.
 
 | rows | least | greatest | bound |
 |---|---|---|---|
@@ -644,8 +647,8 @@ run:
 | buf_vbn_1na | 128.8 mV | 65.1 mV | at least 0 |
 | leak_supply_current_1na | 1.000 nA | 1.069 nA | 0.9 to 1.1 nA |
 | buf_delay_100na | 32.0 ns | 39.8 ns | at most 40 ns |
-| buf_swing_mismatch (30 seeds, tt) | 4.36 to 7.02 U_T | | at least 4 U_T |
-| buf_offset_mismatch (30 seeds, tt) | −13.0 to +20.0 mV | | within 25.7 mV |
+| buf_swing_mismatch (30 seeds, tt, under the fixture) | 4.36 to 7.02 U_T | | at least 4 U_T |
+| buf_offset_mismatch (30 seeds, tt, under the fixture) | −13.0 to +20.0 mV | | within 25.7 mV |
 
 Two margins are thin: the delay at 100 nA and ss (0.4%) and the current at 1 nA and ss with the islands' leakage
 (3%, of which 68 pA is the islands' own). The replica of scl_rbias must keep its loads in islands tied to their drains as the cell
