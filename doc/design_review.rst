@@ -406,6 +406,6 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
    * - W30
      - The README said wrongly, or not, where 1 nA at 125 °C, the mismatch rows, the IREF pin's voltage, the
        datasheet's rate and non-default sizings hold.
-     - low
+     - medium
      - Stated in the README, S1 and signoff/pending.
-     - Documents only.
+     - No row: a review's scratch runs (ff at 125 °C, 30 mismatch seeds under scl_rbias), not run in CI.
