@@ -404,8 +404,8 @@ figure is not met stands on the pending list with its reason. "Whole run" means 
      - None yet: a Liberty pin has one set of levels. The longest path stays within 5%.
      - Rows chain_sta_bracket and sfbuf_chain_sta_bracket, on the pending list.
    * - W30
-     - The README said wrongly, or not, where 1 nA at 125 °C, the mismatch rows, the IREF pin's voltage, the
-       datasheet's rate and non-default sizings hold.
+     - The README misstated where 1 nA at 125 °C, the mismatch rows, the IREF pin, the datasheet's rate and
+       other sizings hold.
      - medium
      - Stated in the README, S1 and signoff/pending.
-     - No row: a review's scratch runs (ff at 125 °C, 30 mismatch seeds under scl_rbias), not run in CI.
+     - No row: a review's scratch runs only.
